@@ -1,0 +1,99 @@
+# Eurza build and verification
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlists rtl typ corners test unit signoff pending clean
+
+all: netlists rtl
+
+# Netlist leaf cells
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+TYPICAL_INPUTS := -0.87,-0.3141,0.05,0.4503,0.87
+CORNER_INPUTS := 0.4503,0.87
+CORNERS := tt_27C_1v80,ss_100C_1v70,ss_m20C_1v70,ff_100C_1v90,ff_m20C_1v90
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Convert the five typical inputs
+typ: all
+	signoff sim signoff/eurza.toml convert --corner tt_27C_1v80 --at vin=$(TYPICAL_INPUTS) --out build/typ
+
+# Convert two inputs at every corner, then the comparator's mismatch set
+corners: all
+	signoff sim signoff/eurza.toml convert --corner $(CORNERS) --at vin=$(CORNER_INPUTS) --out build/corners/convert
+	signoff sim signoff/eurza.toml trim --corner $(CORNERS) --out build/corners/trim
+
+# Run the measurement code's own tests
+unit:
+	$(PYTHON) -m unittest discover -s tests/unit -p 'test_*.py' -v
+
+# Sign off every configuration, then list what is still open
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: all unit rtl-test signoff
+
+# Controller library for d_cosim
+RTL_SOURCES := rtl/eurza_controller.sv rtl/eurza_cosim.sv
+RTL_TESTS := $(basename $(notdir $(wildcard tests/rtl/*_tb.sv)))
+NGSPICE_SHIM ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
+VERILATED := build/rtl/verilated
+
+.PHONY: rtl-test
+
+rtl: build/rtl/eurza_cosim.so
+
+# Write the port tables the way ngspice's vlnggen does, then stop if the port
+# order differs, because d_cosim maps its node lists onto the ports in order.
+build/rtl/eurza_cosim.so: $(RTL_SOURCES)
+	@echo "rtl: verilating eurza_cosim"
+	@rm -rf $(VERILATED) && mkdir -p $(VERILATED)
+	verilator --cc -sv -Wall --top-module eurza_cosim --prefix Vlng --Mdir $(VERILATED) $(RTL_SOURCES)
+	sed -n 's/^ *VL_IN\([0-9]*\)(&\([^)]*\));.*/VL_DATA(\1,\2)/p' $(VERILATED)/Vlng.h > $(VERILATED)/inputs.h
+	sed -n 's/^ *VL_OUT\([0-9]*\)(&\([^)]*\));.*/VL_DATA(\1,\2)/p' $(VERILATED)/Vlng.h > $(VERILATED)/outputs.h
+	sed -n 's/^ *VL_INOUT\([0-9]*\)(&\([^)]*\));.*/VL_DATA(\1,\2)/p' $(VERILATED)/Vlng.h > $(VERILATED)/inouts.h
+	@printf 'VL_DATA(16,in_vec,8,0)\n' | cmp -s - $(VERILATED)/inputs.h \
+	  || { echo "rtl: input ports are not in_vec[8:0]"; cat $(VERILATED)/inputs.h; exit 1; }
+	@printf 'VL_DATA(,out_high,24,0)\nVL_DATA(,out_low,31,0)\n' | cmp -s - $(VERILATED)/outputs.h \
+	  || { echo "rtl: output ports are not out_high[24:0], out_low[31:0]"; cat $(VERILATED)/outputs.h; exit 1; }
+	@test ! -s $(VERILATED)/inouts.h || { echo "rtl: unexpected inout ports"; exit 1; }
+	@echo "rtl: compiling the d_cosim library"
+	verilator --cc --build --exe --build-jobs 2 -sv --top-module eurza_cosim --prefix Vlng --Mdir $(VERILATED) \
+	  --CFLAGS -fpic --CFLAGS -I$(NGSPICE_SHIM) \
+	  $(NGSPICE_SHIM)/verilator_main.cpp $(NGSPICE_SHIM)/verilator_shim.cpp $(RTL_SOURCES) \
+	  > $(VERILATED)/build.log 2>&1 || { tail -30 $(VERILATED)/build.log; exit 1; }
+	g++ -shared $(VERILATED)/verilator_shim.o $(VERILATED)/verilated.o $(VERILATED)/verilated_threads.o \
+	  $(VERILATED)/Vlng__ALL.a -pthread -o $@
+	@echo "rtl: wrote $@"
+
+# Run every Icarus bench in tests/rtl
+rtl-test: $(RTL_SOURCES)
+	@mkdir -p build/rtl/tests
+	@set -eo pipefail; for test in $(RTL_TESTS); do \
+	  echo "rtl-test: $$test"; \
+	  iverilog -g2012 -Wall -Wno-timescale -I tests/rtl -s $$test -o build/rtl/tests/$$test.vvp \
+	    tests/rtl/$$test.sv $(RTL_SOURCES); \
+	  vvp -n build/rtl/tests/$$test.vvp | tee build/rtl/tests/$$test.log; \
+	  grep -q ' 0 failures$$' build/rtl/tests/$$test.log; \
+	done
+	@echo "rtl-test: all benches passed"
+
+clean:
+	rm -rf build

@@ -1,0 +1,50 @@
+# Eurza
+
+Eurza is a 14-bit passive zoom ADC on SKY130 for on-chip test of an optical-link transceiver. It converts laser-bias sense voltages, photodiode monitor levels and supply taps at 55 kS/s over a ±0.9 V differential range, and a production tester drives it through a test port. A 5-bit SAR on the coarse capacitor array C1 chooses a zoom window [k-1, k+2], and a second-order passive switched-capacitor incremental loop with no op-amp resolves the residue in 128 cycles. Each conversion is a 144-cycle frame of an 8 MHz clock.
+
+```
+ VINP/VINN ─TG─┐                       ┌─ Cr2 ─┐           ┌─ Cr3 ─┐
+ VREFP/VREFN ─TG┤ C1: 102 x 80 fF       │       │           │       │
+ VCM ─TG───────┤ bottom plates ─► node1 ┴──► node2 (C2) ──────┴──► node3 (C3) ─► preamp x3 ─► StrongARM ─► D
+               └── segment selectors ◄── LO / HI / EN ◄── controller and phase generator ◄──────────────────┘
+ bias (res_high_po reference) ─► preamp tails, trim DAC (TRIM[3:0] on stage 1)
+ CLK ─► controller (SystemVerilog in d_cosim) ─► phase generator and selectors (transistors)
+```
+
+RESULTS_PLACEHOLDER
+
+## Feedback levels through the coarse array
+
+The specification names a two-capacitor serial feedback DAC. Eurza does not use one. The feedback levels k-1 and k+2 are applied through the bottom plates of C1 itself, which move in one step while node 1 floats. A serial DAC's LSB-first algorithm needs a charge and a share phase for each of its six bits, so twelve sub-phases in every 125 ns cycle. Those would need a self-timed sequencer, a timing block outside the specified block list whose delays vary two to three times across the corners. They would also triple the switching events that every transistor conversion simulates, and the DAC's own input path would add a kT/C sample every cycle. The 80 fF units of C1, which the specification sizes for 12-bit matching, carry the linearity of the feedback directly.
+
+## How a conversion runs
+
+| cycles | phase | what happens |
+|---|---|---|
+| 0-7 | sample | C1 bottom plates on VINP/VINN (overrange segments on VCM), every top plate on VREFP |
+| 8-12 | SAR | top plates released first, nodes 1 to 3 joined, one bit a cycle |
+| 13 | handoff | chain opened while CLK is high, plates move to k-1 or k+2 while CLK is low |
+| 14-141 | fine | 128 loop cycles |
+| 142-143 | output | CODE, COARSE and FINE updated, DONE pulsed |
+
+In every cycle the comparator strobes on the falling clock edge. While CLK is low and the comparator has decided, the phase generator raises EN, and each segment selector latches HI when the decision is 1 and LO when it is 0. The controller therefore never sits between the decision and the plates. In the SAR it presents the two possible next trials as LO and HI, and in the fine cycles the window edges k-1 and k+2. Node 1 floats while the plates move (design review DR1).
+
+The first-cut decimator counts the 128 decisions, and FINE is 12 times the count. CODE is (k-1)·512 + FINE, computed signed and saturated to 0..16383, with OVER set when it saturated. The weighted 128-tap decimator comes with the real-number model.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V |
+| VINP, VINN | analog in | 0.45 to 1.35 V each, ±0.9 V differential |
+| VREFP, VREFN, VCM | analog in | 1.35 V, 0.45 V and 0.9 V from the bench reference |
+| CLK | in | 8 MHz, 144 cycles a frame |
+| RST_N | in | asynchronous assert, synchronous release through two flip-flops; frame cycle 0 starts on the third rising edge after release |
+| MODE[1:0], TRIM[3:0] | in | latched at frame start; TRIM 8 is mid code |
+| CODE[13:0] | out | final code, offset binary, 8192 at 0 V, saturated |
+| OVER | out | set when CODE was saturated |
+| COARSE[4:0], FINE[10:0] | out | k and the fine result in 14-bit LSBs |
+| DONE | out | one-cycle pulse when CODE is new |
+| BIT, BIT_VALID | out | decisions of the fine cycles |
+
+Only the normal mode (MODE 00) is built so far. The other modes stand in `signoff/pending`.
