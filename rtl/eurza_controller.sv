@@ -67,6 +67,7 @@ module eurza_controller (
   logic [3:0] step;
   logic [4:0] coarse_k;
   logic [7:0] ones;
+  logic       trial_above;
 
   // Only the normal mode is built, so the latched mode is not read yet
   /* verilator lint_off UNUSEDSIGNAL */
@@ -87,10 +88,15 @@ module eurza_controller (
   assign trial_level = {1'b0, next_trial} + 6'd1;
 
   // Final code
+  // The joined SAR leaves part of the residue on nodes 2 and 3, and the slow
+  // node 2 returns only some of it within 128 cycles, so a plain count of ones
+  // errs by about a third of the last trial's distance from the input. The
+  // count is therefore weighted 3/4 (9 LSBs a one) and the last trial, one or
+  // two steps above k-1, adds a quarter step (128 LSBs) for each step.
   logic [10:0]        fine_value;
   logic signed [16:0] raw_code;
 
-  assign fine_value = {ones, 3'b000} + {1'b0, ones, 2'b00};
+  assign fine_value = {ones, 3'b000} + {3'b000, ones} + (trial_above ? 11'd256 : 11'd128);
   assign raw_code   = $signed({3'b000, coarse_k, 9'd0}) - 17'sd512
                     + $signed({6'd0, fine_value});
 
@@ -102,6 +108,7 @@ module eurza_controller (
       step      <= 4'd8;
       coarse_k  <= 5'd0;
       ones      <= 8'd0;
+      trial_above <= 1'b0;
       SAMPLE    <= 1'b1;
       JOIN      <= 1'b1;
       LOOP      <= 1'b0;
@@ -150,8 +157,9 @@ module eurza_controller (
 
       // Choose k and open the window [k-1, k+2]
       if (next_cycle == 8'(HANDOFF)) begin
-        coarse_k <= next_k;
-        ones     <= 8'd0;
+        coarse_k    <= next_k;
+        trial_above <= !D;
+        ones        <= 8'd0;
         LO       <= level_bits({1'b0, next_k});
         HI       <= level_bits({1'b0, next_k} + 6'd3);
       end

@@ -11,17 +11,7 @@ module controller_tb;
   localparam int  FRAME      = 144;
   localparam int  TOLERANCE  = 16;
 
-  logic        CLK   = 1'b0;
-  logic        RST_N = 1'b1;
-  logic        D     = 1'b0;
-  logic [1:0]  MODE  = 2'b00;
-  logic [3:0]  TRIM  = 4'd8;
-  logic        SAMPLE, JOIN, LOOP, OVER, DONE, BIT, BIT_VALID;
-  logic [7:0]  LO, HI;
-  logic [3:0]  TRIM_Q;
-  logic [13:0] CODE;
-  logic [4:0]  COARSE;
-  logic [10:0] FINE;
+  `include "controller_signals.svh"
 
   eurza_controller dut (.*);
 
@@ -52,7 +42,9 @@ module controller_tb;
 
   // Stand-in for the analog chain
   // The plates take the level the selectors latch after each strobe. In the
-  // fine phase a first-order integrator replaces the passive loop filter.
+  // fine phase a first-order integrator replaces the passive loop filter. It
+  // starts from the handoff residue times a third of the frame's 128 cycles,
+  // which gives the count the same bias as the passive loop's slow node 2.
   real vin = 0.0;
   int  force_decision = -1;
   int  plates = 17;
@@ -66,7 +58,7 @@ module controller_tb;
   always @(negedge CLK) begin
     #5;
     if (LOOP && !in_loop) begin
-      residue = vin - level_volts(plates);
+      residue = (vin - level_volts(plates)) * 128.0 / 3.0;
       in_loop = 1;
     end
     if (!LOOP)
@@ -136,12 +128,13 @@ module controller_tb;
   endtask
 
   task automatic check_result;
-    int  raw = (reference_k - 1) * 512 + 12 * ones;
+    int  fine = 9 * ones + 128 * (sar_bits[4] ? 1 : 2);
+    int  raw = (reference_k - 1) * 512 + fine;
     int  saturated = (raw < 0) ? 0 : (raw > 16383) ? 16383 : raw;
     real ideal = 8192.0 + vin / 1.8 * 16384.0;
 
     check(COARSE == 5'(reference_k), $sformatf("COARSE %0d, expected %0d", COARSE, reference_k));
-    check(FINE == 11'(12 * ones), $sformatf("FINE %0d, expected %0d", FINE, 12 * ones));
+    check(FINE == 11'(fine), $sformatf("FINE %0d, expected %0d", FINE, fine));
     check(CODE == 14'(saturated), $sformatf("CODE %0d, expected %0d", CODE, saturated));
     check(OVER == (raw != saturated), $sformatf("OVER %b for raw code %0d", OVER, raw));
 

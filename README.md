@@ -29,7 +29,7 @@ The specification names a two-capacitor serial feedback DAC. Eurza does not use 
 
 In every cycle the comparator strobes on the falling clock edge. While CLK is low and the comparator has decided, the phase generator raises EN, and each segment selector latches HI when the decision is 1 and LO when it is 0. The controller therefore never sits between the decision and the plates. In the SAR it presents the two possible next trials as LO and HI, and in the fine cycles the window edges k-1 and k+2. Node 1 floats while the plates move (design review DR1).
 
-The first-cut decimator counts the 128 decisions, and FINE is 12 times the count. CODE is (k-1)·512 + FINE, computed signed and saturated to 0..16383, with OVER set when it saturated. The weighted 128-tap decimator comes with the real-number model.
+The first-cut decimator counts the 128 decisions and adds a term for the last SAR trial: FINE is 9 times the count plus 128 for each coarse step that the last trial lies above k-1 (one or two). CODE is (k-1)·512 + FINE, computed signed and saturated to 0..16383, with OVER set when it saturated. The weighted 128-tap decimator comes with the real-number model.
 
 ## Ports
 
@@ -48,3 +48,32 @@ The first-cut decimator counts the 128 decisions, and FINE is 12 times the count
 | BIT, BIT_VALID | out | decisions of the fine cycles |
 
 Only the normal mode (MODE 00) is built so far. The other modes stand in `signoff/pending`.
+
+## Using the repository
+
+You need the machine's EDA tools on PATH (ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Icarus Verilog, Yosys), the sky130A PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run` prints a verdict as its last line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | netlists the xschem leaf cells into `build/xschem/` and builds the controller's d_cosim library in `build/rtl/` |
+| `make typ` | converts the five typical inputs and prints coarse code, fine result and final code for each |
+| `make corners` | converts 0.4503 V and 0.87 V at all five corners, then runs the comparator's fixed-seed mismatch set |
+| `make unit` | runs the measurement code's unit tests |
+| `make rtl-test` | runs the controller's self-checking Icarus benches |
+| `make test` | the test command: builds everything from source, runs both sets of tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+
+`.ci/run` checks the tools, installs any missing Debian package that the build uses, and runs `make test`.
+
+While you work on one block, run one bench at one corner, for example `signoff sim signoff/eurza.toml decide --corner tt_27C_1v80`.
+
+## Files
+
+| folder | contents |
+|---|---|
+| `cells/` | xschem leaf cells: transmission_gate, segment_selector, capacitor_network, phase_generator, preamp_stage, trim_dac, strongarm_latch, bias |
+| `netlist/` | `comparator.spice` and `eurza.spice`, which join the leaf cells and the controller |
+| `rtl/` | the controller and its d_cosim wrapper |
+| `bench/` | ngspice decks and command benches: convert, decide, trim |
+| `signoff/` | the locked limits, the configuration, and `pending`, the list of what is not met or not built yet |
+| `tests/` | unit tests of the measurement code, RTL benches and the planted faults |
+| `doc/` | the design review table and the design failure notes |
