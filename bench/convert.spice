@@ -106,6 +106,7 @@ let over = ov gt vhalf
 print code coarse fine over
 
 * energy of each source over the frame between the DONE pulses
+* The controller runs in d_cosim and draws nothing here, so logic power is left out.
 let p_vdd = -v(vdd)*i(Vdd)
 let p_vrefp = -v(vrefp)*i(Vrefp)
 let p_vrefn = -v(vrefn)*i(Vrefn)

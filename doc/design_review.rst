@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who had only the specification and the plan. Each case below is a failure they showed by working it through, with the fix that the plan took and the run that covers it now. A second review of the fixed plan added DR10 to DR12. Where the covering part is not built yet, the case also stands in ``signoff/pending``.
+Before any design work the plan went to reviewers who had no part in it and who had only the specification and the plan. DR1 to DR9 are failures they showed by working concrete cases through it, each with the fix that the plan took and the run that covers it now. DR10 to DR12 come from a second reading of the fixed plan and have not been simulated as cases of their own. Where the covering part is not built yet, the case also stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The decision drove the bottom plates directly, so part of a plate step landed while C1 to C3 were still joined at the handoff (about 1 mV of code error for 5 % of the step) or while Cr2 still touched node 1 in a fine cycle (fine error up to 1 mV).
      - high
      - The chain opens while CLK is high in cycle 13. The segment selectors latch their level only on the phase generator's EN, which rises in the low phase after the comparator reports VALID, once P1 and JN have fallen, so node 1 floats while the plates move. The strobe comes from the phase generator.
-     - ``convert`` at +0.05 V prints ``handoff_n1_mv`` to ``handoff_n3_mv`` at the end of cycle 13 and ``handoff_float_margin_ns``, the time from node 1's last switch opening to EN. The model comparison within 0.1 mV is not built yet.
+     - ``convert`` prints ``handoff_n1_mv`` to ``handoff_n3_mv`` at the end of cycle 13 and ``handoff_float_margin_ns``, the time from node 1's last switch opening to EN. At +0.05 V and tt (schematic, CI run of ``make test``) node 1 reads -102.2 mV after the plate step while nodes 2 and 3 keep the SAR residue of 3.35 and 3.36 mV, and EN rises 0.91 ns after P1 opens (0.72 to 1.24 ns over every corner run). The model comparison within 0.1 mV is not built yet.
    * - DR2
      - Noise at ss, 100 C: kT/C of the whole floating network, two Cr openings a cycle and node-3 noise referred by C_total/C_sample gave 190 µV with 34 units, over the 150 µV row.
      - high
@@ -40,7 +40,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - DR6
      - The trim reach was short of four sigma, the step drifted with temperature, and code 8 was half a step off zero.
      - medium
-     - Stage-1 pairs of at least 16 µm², the trim unit current taken from the stage's own tail, a fixed half-step current so that code 8 is zero, trim rows at all five corners.
+     - Stage-1 input devices of 32 µm² (the plan asked for at least 16), trim units biased from the tail's own reference so that the step tracks the stage, a fixed unit on one side so that code 8 is near zero, trim rows at all five corners. The step came out near 1.2 mV rather than 1.5 mV.
      - ``trim``, 30 samples at each of the five corners, prints the trimmed offset and the untrimmed offset over the reach.
    * - DR7
      - Kit-cell selectors implied about 540 transistors and 14 minutes a conversion, too long for CI.
@@ -68,7 +68,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A configuration of kind analog for the comparator core, with DRC, LVS and the decision row on its extracted netlist at all five corners.
      - Not built yet (``comparator_analog``, ``comparator_layout``).
    * - DR12
-     - The preamplifier's input adds 50 to 90 fF to C3 and the switches load Cr2, moving the charge-transfer ratios by more than the ROM's ±2 %, and no row sees the resulting INL.
+     - The preamplifier's input adds 50 to 90 fF to C3 and the switches load Cr2, moving the charge-transfer ratios by more than the ROM's ±2 %, and no row sees the resulting INL. The built comparator loads each side of node 3 with about 0.21 pF, about 16 % of C3, so the case holds with more margin than it claimed.
      - high
      - Take the effective ratios from the loaded circuit at each corner, centre the ROM fit on them, and apply the mismatch to these ratios in the model's INL runs.
      - Not built yet (``loaded_ratios``, ``rom_decimator``).

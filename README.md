@@ -11,7 +11,30 @@ Eurza is a 14-bit passive zoom ADC on SKY130 for on-chip test of an optical-link
  CLK ─► controller (SystemVerilog in d_cosim) ─► phase generator and selectors (transistors)
 ```
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every figure below comes from `make test`, which runs `signoff run signoff/eurza.toml` on a clean clone. All of them are simulations of the schematic view (xschem netlists with estimated wire loads, no layout yet); nothing comes from the model or from an extracted layout yet. The conversion rows are worst cases over the listed inputs and corners, and the trim rows over 30 fixed-seed mismatch samples at each corner.
+
+| row | figure | limit | status | margin |
+|---|---|---|---|---|
+| window_typical: input inside the chosen window, five inputs at tt | 1.005 coarse LSB at 0.4503 V | at least 0.25 | met | 0.755 LSB |
+| error_typical: final code against ideal, five inputs at tt | 0.234 % of full scale at 0.4503 V | at most 0.5 % | met | 0.266 % |
+| window_corners: 0.4503 V and 0.87 V at all five corners | 1.005 coarse LSB at tt, 0.4503 V | at least 0.25 | met | 0.755 LSB |
+| error_corners: 0.4503 V and 0.87 V at all five corners | 0.234 % of full scale at 0.4503 V (tt, both ss corners and ff -20 C give code 12329) | at most 0.5 % | met | 0.266 % |
+| power at tt, supply, reference and input | 128.2 µW at 0.05 V (logic left out, since d_cosim draws nothing) | at most 400 µW | met | 272 µW |
+| trimmed_offset, best code per sample | 0.59 mV at tt, 0.51 mV at ss -20 C; at ss 100 C, ff 100 C and ff -20 C 27 of 150 searches stop and ff -20 C reaches 1.13 mV | at most 1 mV | open | see `signoff/pending` |
+| trim_range, sigma of untrimmed offset over reach | 0.12 at tt and ss -20 C; not measurable at the other corners | at most 0.25 | open | see `signoff/pending` |
+| decision_time at 1 mV overdrive from the filter capacitor | 0.73 ns at ss 100 C (schematic; the extracted comparator is not drawn yet) | at most 15 ns | met on the schematic | 14.3 ns |
+| noise at ss 100 C (model, from .noise) | not built | at most 150 µV rms | open | |
+| noise_stretch (model) | not built | at most 80 µV rms | stretch | |
+| inl at 12 bits (model) | not built | at most 1 LSB | open | |
+| agreement of model and transistors at tt | not built | at most 0.05 % | open | |
+| logic_failures and logic_checks | not built | 0 failures, at least 100 checks | open | |
+| setup_slack, hold_slack, route_violations | not built | at least 0 ns, 0 violations | open | |
+
+The controller's own Icarus benches (`make rtl-test`) pass with 53,820 checks over 29 frames, 3,936 reset checks and 867 checks of the d_cosim bit order. They check the frame timing, the SAR, the window and the saturation of CODE at both ends (design review DR4).
+
+One conversion, two frames of which the second is measured, takes 9 min 31 s of CPU on one core in `signoff sim signoff/eurza.toml convert --corner tt_27C_1v80 --at vin=0.05` with nothing else running. The design review's target was 8 minutes. The whole of `make test` took 35 minutes of wall time on 8 cores.
 
 ## Feedback levels through the coarse array
 

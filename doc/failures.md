@@ -30,6 +30,8 @@ Each entry is a failure met while building Eurza, with its cause and the fix tha
 
 **Latch flipped after a repeated decision.** In the trim search code 15 read offsets anywhere from -13 to +11 mV while codes 0 to 14 formed a clean ramp. When the decision did not change, VALID rose as soon as SET crossed its threshold, before the StrongARM had fully regenerated. VALID equalized all three preamplifier stages, stage 3's outputs collapsed by about 0.4 V within a nanosecond, and the latch flipped. Stage 3 is no longer equalized, and stages 1 and 2 still are, so the chain still recovers within phase 1.
 
+**Latch misjudges large overdrives at the hot and fast corners (open).** With stage 3 out of the equalizer, the trim search at tt and at ss, -20 C gives clean ramps, but at ss, 100 C, ff, 100 C and ff, -20 C the top codes still read wrong offsets in 27 of 150 samples. Traced at ss, 100 C, code 15: stage 3 drove +0.6 V with its positive output at VDD, the StrongARM's tail node had charged to about 1.18 V through the input device during reset, and after the strobe ON fell first although XP discharged first. The root cause inside the latch is not found yet. A second try, equalizing stage 1 alone, helped at ff, 100 C but failed more samples at ff, -20 C and was reverted. The trim rows stand in `signoff/pending` at those corners.
+
 ## Front end
 
 **Width parameters ignored.** With `top_is_subckt`, xschem writes no parameters on the `.subckt` line, so `W=WN` failed. Each schematic now carries its default `.param` lines, which an instance's values override.
