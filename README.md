@@ -34,7 +34,7 @@ Every figure below comes from `make test`, which runs `signoff run signoff/eurza
 
 The controller's own Icarus benches (`make rtl-test`) pass with 53,820 checks over 29 frames, 3,936 reset checks and 867 checks of the d_cosim bit order. They check the frame timing, the SAR, the window and the saturation of CODE at both ends (design review DR4).
 
-One conversion, two frames of which the second is measured, takes 9 min 31 s of CPU on one core in `signoff sim signoff/eurza.toml convert --corner tt_27C_1v80 --at vin=0.05` with nothing else running. The design review's target was 8 minutes. The whole of `make test` took 35 minutes of wall time on 8 cores.
+One conversion, two frames of which the second is measured, takes 9 min 31 s of CPU on one core in `signoff sim signoff/eurza.toml convert --corner tt_27C_1v80 --at vin=0.05` with nothing else running. The design review's target was 8 minutes. The whole of `make test` took 29 minutes of wall time on 8 cores in its last clean-clone run (SIGNOFF OPEN, every open item in `signoff/pending`).
 
 ## Feedback levels through the coarse array
 
