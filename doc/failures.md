@@ -20,7 +20,7 @@ Each entry is a failure met while building Eurza, with its cause and the fix tha
 
 **Trim step drifted with temperature.** Stacked L = 2 trim sources gave steps from 0.79 to 1.47 mV across the corners. Single L = 10 devices give 1.05 to 1.44 mV and use 23 fewer transistors.
 
-**Comparator noise too high.** The first cut with 16 µm² input devices gave 106 µV, mostly flicker noise. The pair is now 32 µm² with 20 fF band-limiting capacitors across each stage's outputs (64 µV at tt from `.noise`, still over the 60 µV budget at the hot corners).
+**Comparator noise too high.** The first cut with 16 µm² input devices gave 106 µV, mostly flicker noise. The pair is now 32 µm², and two mirrored 21 fF MIM capacitors (about 42 fF) across each stage's outputs limit the noise bandwidth (64 µV at tt from `.noise`, still over the 60 µV budget at the hot corners).
 
 **decide failed at ss, 100 C.** After the 0.5 V opposite overdrive the chain had not recovered by the next strobe, and stage 3 was still about -31 mV off. Each stage now has an equalize switch that shorts its outputs while VALID is high, so it starts every phase 1 from zero.
 
