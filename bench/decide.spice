@@ -16,7 +16,11 @@ vref vref_src 0 {vrefp}
 rref vref_src vref 100
 
 * Strobe from the 8 MHz clock
-vstrobe strobe_src 0 pulse(0 {vdd} {half} {edge} {edge} {half-2*edge} {period})
+* A PWL and not a PULSE, because ngspice can round a PULSE edge's breakpoint
+* away and then step over a decision.
+vstrobe strobe_src 0 pwl(0 0 62.5n 0 62.7n {vdd} 124.8n {vdd} 125n 0 187.5n 0 187.7n {vdd} 249.8n {vdd} 250n 0
++ 312.5n 0 312.7n {vdd} 374.8n {vdd} 375n 0 437.5n 0 437.7n {vdd} 499.8n {vdd} 500n 0
++ 562.5n 0 562.7n {vdd} 624.8n {vdd} 625n 0)
 rstrobe strobe_src strobe 50
 
 * Node-3 switch gate, also from the clock
@@ -90,6 +94,8 @@ cload_valid valid 0 20f
 
 .control
 set num_threads=1
+* Tighter than the default, so that a 1 mV decision does not rest on the time step.
+option reltol=1e-4
 save v(vdd) v(strobe) v(d) v(db) v(valid)
 tran 20p 610n
 let mid = v(vdd)[0] / 2

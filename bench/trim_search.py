@@ -7,8 +7,9 @@ import sys
 
 CODES = 16
 MIDDLE_CODE = 8
-SPAN_MV = 20.0
-STEPS = 9
+STEP_MV = 1.25
+HALF_WINDOW_MV = 8.0
+STEPS = 7
 
 PERIOD_NS = 125.0
 HALF_NS = 62.5
@@ -17,14 +18,20 @@ READ_NS = 40.0
 INPUT_EDGE_NS = 2.0
 TRIM_EDGE_NS = 2.0
 STROBE_EDGE_NS = 0.2
+MAX_STEP_NS = 20.0
 
 STATE = "trim_state.json"
 WAVE = "trim_wave.txt"
 PLAN = "trim_plan.cir"
 
 
-def start_bounds(codes=CODES, span=SPAN_MV):
-    return [(-span, span)] * codes
+def start_bounds(codes=CODES, step=STEP_MV, half=HALF_WINDOW_MV):
+    """Window of each code about the nominal trim line, wide enough for the untrimmed offset."""
+    bounds = []
+    for code in range(codes):
+        centre = -step * (code - MIDDLE_CODE)
+        bounds.append((centre - half, centre + half))
+    return bounds
 
 
 def levels(bounds):
@@ -42,20 +49,23 @@ def bisect_step(bounds, decisions):
     return updated
 
 
-def final_offsets(bounds, span=SPAN_MV):
-    """Centre of each interval, refusing an offset that never left the search range."""
-    for code, (low, high) in enumerate(bounds):
-        if low <= -span or high >= span:
-            raise ValueError("offset of code %d lies outside +-%g mV" % (code, span))
+def final_offsets(bounds, start=None):
+    """Centre of each interval, refusing an offset that never left its starting window."""
+    start = start or start_bounds(len(bounds))
+    if len(start) != len(bounds):
+        raise ValueError("%d intervals but %d windows" % (len(bounds), len(start)))
+    for code, ((low, high), (first, last)) in enumerate(zip(bounds, start)):
+        if low <= first or high >= last:
+            raise ValueError("offset of code %d lies outside %g to %g mV" % (code, first, last))
     return levels(bounds)
 
 
-def search(decide, codes=CODES, span=SPAN_MV, steps=STEPS):
+def search(decide, codes=CODES, steps=STEPS):
     """Bisect every code at once; decide(levels) returns one decision a code."""
-    bounds = start_bounds(codes, span)
+    bounds = start_bounds(codes)
     for _ in range(steps):
         bounds = bisect_step(bounds, decide(levels(bounds)))
-    return final_offsets(bounds, span)
+    return final_offsets(bounds)
 
 
 def best_code(offsets):
@@ -74,6 +84,27 @@ def offset_over_range(offsets, middle=MIDDLE_CODE):
     if reach <= 0:
         raise ValueError("the trim cannot move the offset of %.4f mV toward zero" % centre)
     return centre / reach
+
+
+def trim_line(offsets):
+    """Least-squares line through every code's offset: intercept at code 0 and slope a code."""
+    count = len(offsets)
+    if count < 3:
+        raise ValueError("a line needs at least 3 codes, not %d" % count)
+    mean_code = (count - 1) / 2
+    mean_offset = sum(offsets) / count
+    spread = sum((code - mean_code) ** 2 for code in range(count))
+    slope = sum((code - mean_code) * (value - mean_offset) for code, value in enumerate(offsets)) / spread
+    return mean_offset - slope * mean_code, slope
+
+
+def codes_off_line(offsets):
+    """Codes more than half a step from the line through all codes."""
+    intercept, slope = trim_line(offsets)
+    if slope == 0:
+        raise ValueError("the trim does not move the offset")
+    return [code for code, value in enumerate(offsets)
+            if abs(value - (intercept + slope * code)) > abs(slope) / 2]
 
 
 def read_times_ns(codes=CODES):
@@ -144,12 +175,29 @@ def staircase(values, edge_ns, keep_flat=False):
     return points
 
 
+def strobe_points(codes, vdd):
+    """STROBE high for the second half of every cycle.
+
+    The strobe is a PWL and not a PULSE, because ngspice can round a PULSE
+    edge's breakpoint away (seen at 1937.5 ns) and then step over the latch's
+    decision in one 0.28 ns step."""
+    points = [(0.0, 0.0)]
+    for code in range(codes):
+        rise = code * PERIOD_NS + HALF_NS
+        points += [(rise, 0.0), (rise + STROBE_EDGE_NS, vdd),
+                   (rise + HALF_NS - STROBE_EDGE_NS, vdd), (rise + HALF_NS, 0.0)]
+    return points
+
+
 def input_points(levels_mv, vrefp):
-    """PWL points of both inputs about VREFP, with the same length every step."""
+    """PWL points of both inputs about VREFP, with the same length every step.
+
+    A flat step after the last strobe gives the last cycle the same breakpoints
+    as every other."""
     positive = [vrefp + level / 2000 for level in levels_mv]
     negative = [vrefp - level / 2000 for level in levels_mv]
-    return (staircase(positive, INPUT_EDGE_NS, keep_flat=True),
-            staircase(negative, INPUT_EDGE_NS, keep_flat=True))
+    return (staircase(positive + positive[-1:], INPUT_EDGE_NS, keep_flat=True),
+            staircase(negative + negative[-1:], INPUT_EDGE_NS, keep_flat=True))
 
 
 def pwl(points):
@@ -167,10 +215,8 @@ def deck(paths, vdd, vrefp, steps=STEPS, codes=CODES):
     lines = ["Eurza comparator trim search",
              ".include %s" % paths["header"],
              ".include %s" % paths["cells"],
-             ".include %s" % paths["comparator"],
              "vdd vdd 0 %g" % vdd,
-             "vstrobe strobe_src 0 pulse(0 %g %gn %gn %gn %gn %gn)"
-             % (vdd, HALF_NS, STROBE_EDGE_NS, STROBE_EDGE_NS, HALF_NS - 2 * STROBE_EDGE_NS, PERIOD_NS),
+             "vstrobe strobe_src 0 " + pwl(strobe_points(codes, vdd)),
              "rstrobe strobe_src strobe 50",
              "vinp inp_src 0 " + pwl(positive),
              "vinn inn_src 0 " + pwl(negative),
@@ -186,12 +232,14 @@ def deck(paths, vdd, vrefp, steps=STEPS, codes=CODES):
 
     stop = read_times_ns(codes)[-1] + 5
     step = "shell %s %s --step %s" % (sys.executable, paths["script"], paths["folder"])
+    # Default tolerances keep the answer: two searches at reltol 1e-5 and 0.5 ns steps
+    # gave the same offsets, and reltol 1e-4 costs half as much CPU again.
     control = [".control",
                "set num_threads=1",
                "save v(d)",
                "let pass = 0",
                "while pass lt %d" % steps,
-               "  tran 10n %gn 0 20n" % stop,
+               "  tran 10n %gn 0 %gn" % (stop, MAX_STEP_NS),
                "  wrdata %s v(d)" % os.path.join(paths["folder"], WAVE),
                "  destroy all",
                "  " + step,
@@ -251,12 +299,11 @@ def main():
     vrefp = float(os.environ.get("SIGNOFF_VREFP", "1.35"))
     paths = {"header": os.path.abspath(os.environ["SIGNOFF_HEADER"]),
              "cells": os.path.abspath(os.environ["SIGNOFF_NETLIST"]),
-             "comparator": os.path.abspath("netlist/comparator.spice"),
              "script": os.path.abspath(__file__),
              "folder": folder}
     label = "%s sample %s" % (os.environ.get("SIGNOFF_CORNER", "?"), os.environ.get("SIGNOFF_SEED", "?"))
-    print("trim search at %s: %d codes, %d steps over +-%g mV" % (label, CODES, STEPS, SPAN_MV),
-          file=sys.stderr, flush=True)
+    print("trim search at %s: %d codes, %d steps over +-%g mV about the nominal trim line"
+          % (label, CODES, STEPS, HALF_WINDOW_MV), file=sys.stderr, flush=True)
 
     # Start the state and run every step in one ngspice session
     save_state(folder, {"bounds": start_bounds(), "step": 0, "steps": STEPS,
@@ -278,8 +325,10 @@ def main():
 
     offsets = final_offsets([tuple(pair) for pair in state["bounds"]])
     best = best_code(offsets)
+    _, slope = trim_line(offsets)
     print("offset per code (mV): " + " ".join("%.3f" % value for value in offsets))
-    print("best code %d" % best)
+    print("best code %d, step %.3f mV, codes off the line: %s"
+          % (best, -slope, " ".join(str(code) for code in codes_off_line(offsets)) or "none"))
     print("offset_trimmed_mv = %.4f" % abs(offsets[best]))
     print("offset_over_range = %.4f" % offset_over_range(offsets))
 

@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname WPAIR=@WPAIR LPAIR=@LPAIR NFPAIR=@NFPAIR WTAIL=@WTAIL NFTAIL=@NFTAIL LLOAD=@LLOAD WCAP=@WCAP"
+template="name=x1 WPAIR=32 LPAIR=1 NFPAIR=8 WTAIL=32 NFTAIL=4 LLOAD=170 WCAP=3.1"
 }
 V {}
 S {}

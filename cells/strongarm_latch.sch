@@ -14,24 +14,24 @@ C {devices/opin.sym} -200 90 0 0 {name=p6 lab=D}
 C {devices/opin.sym} -200 120 0 0 {name=p7 lab=DB}
 C {devices/opin.sym} -200 150 0 0 {name=p8 lab=VALID}
 C {devices/opin.sym} -200 180 0 0 {name=p9 lab=EQB}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M1 L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l1 lab=TL}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l2 lab=STROBE}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l4 lab=VSS}
-T {clocked tail} 140 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {weak clocked tail, so the pair integrates before the latch regenerates} 140 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=M2 L=0.3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 170 0 1 {name=l5 lab=XP}
 C {devices/lab_pin.sym} 440 200 0 0 {name=l6 lab=INP}
 C {devices/lab_pin.sym} 480 230 0 1 {name=l7 lab=TL}
 C {devices/lab_pin.sym} 480 200 0 1 {name=l8 lab=VSS}
-T {input pair, offset divided by preamp gain} 400 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {input pair, 1.2 um2, offset divided by the preamp gain} 400 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=M3 L=0.3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 170 0 1 {name=l9 lab=XN}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l10 lab=INN}
 C {devices/lab_pin.sym} 740 230 0 1 {name=l11 lab=TL}
 C {devices/lab_pin.sym} 740 200 0 1 {name=l12 lab=VSS}
-T {input pair} 660 260 0 0 0.2 0.2 {}
+T {matched to M2} 660 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 200 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 0 1 {name=l13 lab=OP}
 C {devices/lab_pin.sym} 960 200 0 0 {name=l14 lab=ON}

@@ -9,7 +9,7 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "bench"))
 import trim_search  # noqa: E402
 
-RESOLUTION_MV = 2 * trim_search.SPAN_MV / 2 ** trim_search.STEPS
+RESOLUTION_MV = 2 * trim_search.HALF_WINDOW_MV / 2 ** trim_search.STEPS
 
 
 def linear_offsets(centre, step):
@@ -36,12 +36,14 @@ def wave_with_highs(high_codes, vdd=1.8):
 
 class Search(unittest.TestCase):
     def test_finds_known_offsets(self):
+        print("search: offsets on a 1.1 mV line about +3.3 mV")
         truth = linear_offsets(3.3, 1.1)
         found = trim_search.search(comparator(truth))
         for code, (got, want) in enumerate(zip(found, truth)):
             self.assertAlmostEqual(got, want, delta=RESOLUTION_MV / 2 + 1e-9, msg="code %d" % code)
 
     def test_finds_negative_offsets(self):
+        print("search: offsets on a 0.9 mV line about -4.05 mV")
         truth = linear_offsets(-4.05, 0.9)
         found = trim_search.search(comparator(truth))
         self.assertAlmostEqual(found[8], -4.05, delta=RESOLUTION_MV / 2 + 1e-9)
@@ -53,10 +55,32 @@ class Search(unittest.TestCase):
         with self.assertRaises(ValueError):
             trim_search.search(inverted)
 
-    def test_offset_beyond_span_raises(self):
+    def test_offset_beyond_window_raises(self):
+        print("search: mid-code offset of 15 mV, past the window")
         truth = linear_offsets(15.0, 1.5)
         with self.assertRaises(ValueError):
             trim_search.search(comparator(truth))
+
+    def test_one_code_beyond_its_window_raises(self):
+        print("search: code 3 alone 9 mV off the line")
+        truth = linear_offsets(0.0, 1.25)
+        truth[3] -= 9.0
+        with self.assertRaises(ValueError):
+            trim_search.search(comparator(truth))
+
+    def test_windows_follow_the_trim_line(self):
+        print("search: windows centred on the nominal trim line")
+        bounds = trim_search.start_bounds()
+        half = trim_search.HALF_WINDOW_MV
+        step = trim_search.STEP_MV
+        self.assertEqual(bounds[trim_search.MIDDLE_CODE], (-half, half))
+        self.assertAlmostEqual(sum(bounds[0]) / 2, 8 * step, places=9)
+        self.assertAlmostEqual(sum(bounds[15]) / 2, -7 * step, places=9)
+        self.assertTrue(all(abs(high - low - 2 * half) < 1e-9 for low, high in bounds))
+
+    def test_final_offsets_length_mismatch_raises(self):
+        with self.assertRaises(ValueError):
+            trim_search.final_offsets([(-1.0, 1.0)] * 3)
 
     def test_bisect_step_direction(self):
         bounds = trim_search.bisect_step([(-8.0, 8.0), (-8.0, 8.0)], [True, False])
@@ -91,6 +115,36 @@ class Figures(unittest.TestCase):
             trim_search.offset_over_range([1.0] * trim_search.CODES)
 
 
+class Line(unittest.TestCase):
+    def test_line_of_known_offsets(self):
+        print("line: intercept and slope of a clean ramp")
+        intercept, slope = trim_search.trim_line(linear_offsets(2.0, 1.25))
+        self.assertAlmostEqual(slope, -1.25, places=9)
+        self.assertAlmostEqual(intercept, 12.0, places=9)
+
+    def test_clean_ramp_has_no_code_off_the_line(self):
+        self.assertEqual(trim_search.codes_off_line(linear_offsets(-1.0, 1.25)), [])
+
+    def test_code_off_the_line_either_way(self):
+        print("line: code 15 or code 0 displaced by 0.8 step, up and down")
+        for code in (0, 15):
+            for sign in (1, -1):
+                offsets = linear_offsets(0.5, 1.25)
+                offsets[code] += sign * 0.8 * 1.25
+                self.assertEqual(trim_search.codes_off_line(offsets), [code], msg="%d %d" % (code, sign))
+
+    def test_code_just_inside_half_a_step_stays(self):
+        offsets = linear_offsets(0.5, 1.25)
+        offsets[7] += 0.3 * 1.25
+        self.assertEqual(trim_search.codes_off_line(offsets), [])
+
+    def test_flat_or_short_input_raises(self):
+        with self.assertRaises(ValueError):
+            trim_search.codes_off_line([1.0] * trim_search.CODES)
+        with self.assertRaises(ValueError):
+            trim_search.trim_line([1.0, 2.0])
+
+
 class Wave(unittest.TestCase):
     def test_decisions_read_after_their_own_strobe(self):
         high = {0, 3, 8, 15}
@@ -109,6 +163,25 @@ class Wave(unittest.TestCase):
             self.assertEqual(trim_search.sample(times, levels, strobe * 1e-9), code)
             if code:
                 self.assertEqual(trim_search.sample(times, levels, previous * 1e-9), code - 1)
+
+    def test_strobe_high_at_every_read(self):
+        print("wave: strobe edges at 62.5 ns + k x 125 ns")
+        points = trim_search.strobe_points(trim_search.CODES, 1.8)
+        times = [time * 1e-9 for time, _ in points] + [1e-5]
+        levels = [value for _, value in points] + [0.0]
+        for code, read in enumerate(trim_search.read_times_ns()):
+            strobe = read - trim_search.READ_NS
+            self.assertEqual(trim_search.sample(times, levels, (strobe - 1) * 1e-9), 0.0)
+            self.assertEqual(trim_search.sample(times, levels, (strobe + 1) * 1e-9), 1.8)
+            self.assertEqual(trim_search.sample(times, levels, read * 1e-9), 1.8)
+            self.assertEqual(trim_search.sample(times, levels, (strobe + 63) * 1e-9), 0.0)
+        self.assertEqual(sum(1 for time, _ in points if time > 0), 4 * trim_search.CODES)
+
+    def test_last_cycle_has_its_own_input_step(self):
+        positive, _ = trim_search.input_points([0.0] * trim_search.CODES, 1.35)
+        last = (trim_search.CODES - 1) * trim_search.PERIOD_NS + trim_search.HALF_NS + trim_search.SETTLE_NS
+        self.assertAlmostEqual(positive[-1][0], last + trim_search.INPUT_EDGE_NS, places=9)
+        self.assertTrue(all(value == 1.35 for _, value in positive))
 
     def test_input_levels_are_differential_millivolts(self):
         positive, negative = trim_search.input_points([4.0] * trim_search.CODES, 1.35)
@@ -152,9 +225,11 @@ class Callback(unittest.TestCase):
         self.assertEqual(trim_search.step(self.folder), 0)
         state = trim_search.load_state(self.folder)
         self.assertEqual(state["step"], 1)
-        span = trim_search.SPAN_MV
-        self.assertEqual([tuple(pair) for pair in state["bounds"]],
-                         [(0.0, span)] * 9 + [(-span, 0.0)] * 7)
+        start = trim_search.start_bounds()
+        middles = trim_search.levels(start)
+        expected = [(middle, high) for (low, high), middle in zip(start[:9], middles[:9])]
+        expected += [(low, middle) for (low, high), middle in zip(start[9:], middles[9:])]
+        self.assertEqual([tuple(pair) for pair in state["bounds"]], expected)
         with open(os.path.join(self.folder, trim_search.PLAN)) as handle:
             plan = handle.read().splitlines()
         self.assertEqual(plan[0], "*ng_script")
