@@ -31,17 +31,18 @@ aout [d_bit_valid d_bit d_done d_fine10 d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 
 * phase generator
-xphase VDD VSS CLK SAMPLE JOIN LOOP VALID RST RSTB SMP SMPB JN JNB P1 P1B P2 P2B STROBE EN ENB phase_generator
+xphase VDD VSS CLK SAMPLE JOIN LOOP VALID D DB RST RSTB SMP SMPB JN JNB P1 P1B P2 P2B STROBE
++ ENHI ENHIB ENLO ENLOB phase_generator
 
 * segment selectors, switches scaled to the segment
-xsel0 VDD VSS VREFP VREFN VINP VINN LO0 HI0 D DB EN ENB SMP SMPB B0P B0N segment_selector SIZE=3
-xsel1 VDD VSS VREFP VREFN VINP VINN LO1 HI1 D DB EN ENB SMP SMPB B1P B1N segment_selector SIZE=6
-xsel2 VDD VSS VREFP VREFN VINP VINN LO2 HI2 D DB EN ENB SMP SMPB B2P B2N segment_selector SIZE=12
-xsel3 VDD VSS VREFP VREFN VINP VINN LO3 HI3 D DB EN ENB SMP SMPB B3P B3N segment_selector SIZE=24
-xsel4 VDD VSS VREFP VREFN VINP VINN LO4 HI4 D DB EN ENB SMP SMPB B4P B4N segment_selector SIZE=48
-xsel5 VDD VSS VREFP VREFN VINP VINN LO5 HI5 D DB EN ENB SMP SMPB B5P B5N segment_selector SIZE=3
-xsel6 VDD VSS VREFP VREFN VCM VCM LO6 HI6 D DB EN ENB SMP SMPB B6P B6N segment_selector SIZE=3
-xsel7 VDD VSS VREFP VREFN VCM VCM LO7 HI7 D DB EN ENB SMP SMPB B7P B7N segment_selector SIZE=3
+xsel0 VDD VSS VREFP VREFN VINP VINN LO0 HI0 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B0P B0N segment_selector SIZE=3
+xsel1 VDD VSS VREFP VREFN VINP VINN LO1 HI1 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B1P B1N segment_selector SIZE=6
+xsel2 VDD VSS VREFP VREFN VINP VINN LO2 HI2 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B2P B2N segment_selector SIZE=12
+xsel3 VDD VSS VREFP VREFN VINP VINN LO3 HI3 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B3P B3N segment_selector SIZE=24
+xsel4 VDD VSS VREFP VREFN VINP VINN LO4 HI4 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B4P B4N segment_selector SIZE=48
+xsel5 VDD VSS VREFP VREFN VINP VINN LO5 HI5 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B5P B5N segment_selector SIZE=3
+xsel6 VDD VSS VREFP VREFN VCM VCM LO6 HI6 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B6P B6N segment_selector SIZE=3
+xsel7 VDD VSS VREFP VREFN VCM VCM LO7 HI7 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B7P B7N segment_selector SIZE=3
 
 * capacitor network
 xcap N1P N1N N2P N2N N3P N3N R2P R2N R3P R3N B0P B1P B2P B3P B4P B5P B6P B7P
@@ -79,16 +80,18 @@ cw_r2n R2N VSS 5f
 cw_r3p R3P VSS 5f
 cw_r3n R3N VSS 5f
 * estimated wire loads on the control nets; the ones that run past all eight selectors are longest
-cw_en EN VSS 30f
-cw_enb ENB VSS 30f
+cw_enhi ENHI VSS 30f
+cw_enhib ENHIB VSS 30f
+cw_enlo ENLO VSS 30f
+cw_enlob ENLOB VSS 30f
 cw_smp SMP VSS 30f
 cw_smpb SMPB VSS 30f
-cw_d D VSS 30f
-cw_db DB VSS 30f
+cw_rst RST VSS 30f
+cw_rstb RSTB VSS 30f
 cw_strobe STROBE VSS 15f
 cw_valid VALID VSS 15f
-cw_rst RST VSS 15f
-cw_rstb RSTB VSS 15f
+cw_d D VSS 15f
+cw_db DB VSS 15f
 cw_jn JN VSS 15f
 cw_jnb JNB VSS 15f
 cw_p1 P1 VSS 15f
