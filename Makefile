@@ -8,9 +8,9 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rtl typ corners test unit signoff pending clean
+.PHONY: all netlists rtl typ corners crossed test unit signoff pending clean layout layout-png lvs drc
 
-all: netlists rtl
+all: netlists rtl layout
 
 # Netlist leaf cells
 netlists: $(NETLISTS)
@@ -30,10 +30,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 typ: all
 	signoff sim signoff/eurza.toml convert --corner tt_27C_1v80 --at vin=$(TYPICAL_INPUTS) --out build/typ
 
-# Convert two inputs at every corner, then the comparator's mismatch set
+# Convert two inputs at every corner, then the comparator's mismatch set and the block benches
 corners: all
 	signoff sim signoff/eurza.toml convert --corner $(CORNERS) --at vin=$(CORNER_INPUTS) --out build/corners/convert
 	signoff sim signoff/eurza.toml trim --corner $(CORNERS) --out build/corners/trim
+	signoff sim signoff/eurza.toml decide overdrive phase sampling --corner $(CORNERS) --out build/corners/blocks
+
+# Run each block's shortest bench at the crossed corners, outside CI
+CROSSED := ff_100C_1v70,ss_lowrc_100C_1v70,ff_highrc_m20C_1v90
+
+crossed: all
+	signoff sim crossed/crossed.toml decide overdrive phase sampling --corner $(CROSSED) --out build/crossed/blocks
+	signoff sim crossed/crossed.toml trim --corner $(CROSSED) --out build/crossed/trim
+	signoff sim crossed/crossed.toml convert --corner $(CROSSED) --at vin=$(CORNER_INPUTS) --out build/crossed/convert
 
 # Run the measurement code's own tests
 unit:
@@ -49,6 +58,30 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 test: all unit rtl-test signoff
+
+# Comparator layout, drawn by its Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/comparator.tcl) < /dev/null > magic.log 2>&1 \
+	  || { tail -30 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@"; tail -30 build/layout/magic.log; exit 1; }
+
+# Picture of the layout, committed in doc/
+PYTHON_EXE ?= python3
+
+layout-png: build/layout/comparator.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/comparator_layout.png
+
+# Layout checks, made by signoff on the comparator's own configuration
+lvs: all layout
+	signoff run signoff/comparator.toml --only lvs,pex
+
+drc: layout
+	signoff run signoff/comparator.toml --only drc
 
 # Controller library for d_cosim
 RTL_SOURCES := rtl/eurza_controller.sv rtl/eurza_cosim.sv

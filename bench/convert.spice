@@ -45,7 +45,11 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst_n mode1 mode0 trim3 trim2 trim1 tri
 + fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + done bit bit_valid eurza
 
-.tran 1n 36.4u 0 10n
+* Solve with KLU and let the step grow to a third of a cycle between edges.
+* Both left the code, the fine count and the handoff residues unchanged at tt
+* and took a conversion from 228 s to 156 s of CPU.
+.options klu
+.tran 1n 18.6u 0 40n
 
 .control
 set num_threads=1
@@ -53,15 +57,19 @@ save vdd vrefp vrefn vcm vinp vinn done i(Vdd) i(Vrefp) i(Vrefn) i(Vcm) i(Vinp) 
 + code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 over
 + coarse4 coarse3 coarse2 coarse1 coarse0
 + fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ xdut.n1p xdut.n1n xdut.n2p xdut.n2n xdut.n3p xdut.n3n xdut.jn xdut.p1 xdut.en
++ xdut.n1p xdut.n1n xdut.n2p xdut.n2n xdut.n3p xdut.n3n xdut.jn xdut.p1 xdut.xphase.en xdut.sample
 run
 
-* find the two frames from their DONE pulses
+* find the first frame after reset
+* Reset holds SAMPLE high, so this frame samples for 12 cycles. Its start is
+* taken from the end of sampling (cycle 8) and its end from DONE (cycle 142).
 let vhalf = vdd[0]/2
+meas tran tsample when v(xdut.sample)=$&vhalf fall=1
 meas tran tdone0 when v(done)=$&vhalf rise=1
-meas tran tdone1 when v(done)=$&vhalf rise=2
-let tread = tdone1 + 60e-9
-let frame_ns = (tdone1 - tdone0)*1e9
+let tstart = tsample - 8*125e-9
+let tend = tdone0 + 2*125e-9
+let tread = tdone0 + 60e-9
+let frame_ns = (tend - tstart)*1e9
 print frame_ns
 
 * read the output pins
@@ -105,7 +113,7 @@ let fine = 1024*(f10 gt vhalf) + 512*(f9 gt vhalf) + 256*(f8 gt vhalf) + 128*(f7
 let over = ov gt vhalf
 print code coarse fine over
 
-* energy of each source over the frame between the DONE pulses
+* energy of each source over the frame
 * The controller runs in d_cosim and draws nothing here, so logic power is left out.
 let p_vdd = -v(vdd)*i(Vdd)
 let p_vrefp = -v(vrefp)*i(Vrefp)
@@ -113,17 +121,16 @@ let p_vrefn = -v(vrefn)*i(Vrefn)
 let p_vcm = -v(vcm)*i(Vcm)
 let p_vinp = -v(vinp)*i(Vinp)
 let p_vinn = -v(vinn)*i(Vinn)
-meas tran e_vdd integ p_vdd from=$&tdone0 to=$&tdone1
-meas tran e_vrefp integ p_vrefp from=$&tdone0 to=$&tdone1
-meas tran e_vrefn integ p_vrefn from=$&tdone0 to=$&tdone1
-meas tran e_vcm integ p_vcm from=$&tdone0 to=$&tdone1
-meas tran e_vinp integ p_vinp from=$&tdone0 to=$&tdone1
-meas tran e_vinn integ p_vinn from=$&tdone0 to=$&tdone1
+meas tran e_vdd integ p_vdd from=$&tstart to=$&tend
+meas tran e_vrefp integ p_vrefp from=$&tstart to=$&tend
+meas tran e_vrefn integ p_vrefn from=$&tstart to=$&tend
+meas tran e_vcm integ p_vcm from=$&tstart to=$&tend
+meas tran e_vinp integ p_vinp from=$&tstart to=$&tend
+meas tran e_vinn integ p_vinn from=$&tstart to=$&tend
 
-* residue at the end of the handoff (cycle 13) of the measured frame
-* cycle 0 of the measured frame starts two cycles after the first DONE
-let t13 = tdone0 + 15*125e-9
-let t14 = tdone0 + 16*125e-9 - 1e-9
+* residue at the end of the handoff (cycle 13)
+let t13 = tstart + 13*125e-9
+let t14 = tstart + 14*125e-9 - 1e-9
 meas tran h1p find v(xdut.n1p) at=$&t14
 meas tran h1n find v(xdut.n1n) at=$&t14
 meas tran h2p find v(xdut.n2p) at=$&t14
@@ -138,7 +145,7 @@ print handoff_n1_mv handoff_n2_mv handoff_n3_mv
 * selectors move only after node 1 is cut off from the chain and from Cr2
 meas tran t_jn_off when v(xdut.jn)=$&vhalf fall=1 from=$&t13
 meas tran t_p1_off when v(xdut.p1)=$&vhalf fall=1 from=$&t13
-meas tran t_en_on when v(xdut.en)=$&vhalf rise=1 from=$&t13
+meas tran t_en_on when v(xdut.xphase.en)=$&vhalf rise=1 from=$&t13
 let handoff_float_margin_ns = (t_en_on - t_jn_off)*1e9
 if t_p1_off gt t_jn_off
   let handoff_float_margin_ns = (t_en_on - t_p1_off)*1e9

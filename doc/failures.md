@@ -16,7 +16,7 @@ Each entry is a failure met while building Eurza, with its cause and the fix tha
 
 ## Comparator chain
 
-**Trim bit ratios wrong.** Binary weights set through W and nf gave bit 2 only 0.35 µA in place of 0.48 µA, which left about 1.3 mV of offset at code 8. Every bit now uses one unit device with m = 2^i, so the kit's mismatch also scales with the unit count.
+**Trim bit ratios wrong.** Binary weights set through W and nf gave bit 2 only 0.35 µA in place of 0.48 µA, which left about 1.3 mV of offset at code 8. Bits built as one device with m = 2^i were no cure either, because copies made with m share one mismatch draw, so each bit's units moved together and the step errors under mismatch were those of one device scaled by its weight. Each of the 15 steering units and the fixed unit is now its own instance, with one switch pair per bit.
 
 **Trim step drifted with temperature.** Stacked L = 2 trim sources gave steps from 0.79 to 1.47 mV across the corners. Single L = 10 devices give 1.05 to 1.44 mV and use 23 fewer transistors.
 
@@ -24,13 +24,17 @@ Each entry is a failure met while building Eurza, with its cause and the fix tha
 
 **decide failed at ss, 100 C.** After the 0.5 V opposite overdrive the chain had not recovered by the next strobe, and stage 3 was still about -31 mV off. Each stage now has an equalize switch that shorts its outputs while VALID is high, so it starts every phase 1 from zero.
 
-**Trim search too slow.** One ngspice run a bisection step took 80 s a sample. All steps now run in one ngspice session that calls back to the script between transients, which takes 16 to 24 s a sample.
+**Trim search too slow.** One ngspice run a bisection step took 80 s a sample. All steps now run in one ngspice session that calls back to the script between transients, which took 16 to 24 s a sample. The search now bisects 7 steps over ±8 mV about the trim's nominal line in place of 9 steps over ±20 mV, and takes 8.3 to 8.5 s of CPU a sample.
 
 **Simulator output in the project root.** ngspice wrote `bsim4v5.out` into the folder it ran in. The trim search now runs ngspice in its own run folder.
 
-**Latch flipped after a repeated decision.** In the trim search code 15 read offsets anywhere from -13 to +11 mV while codes 0 to 14 formed a clean ramp. When the decision did not change, VALID rose as soon as SET crossed its threshold, before the StrongARM had fully regenerated. VALID equalized all three preamplifier stages, stage 3's outputs collapsed by about 0.4 V within a nanosecond, and the latch flipped. Stage 3 is no longer equalized, and stages 1 and 2 still are, so the chain still recovers within phase 1.
+**Latch flipped after a repeated decision.** Code 15 of the trim search read offsets anywhere from -13 to +11 mV while codes 0 to 14 formed a clean ramp. VALID rose as soon as SET crossed its threshold, and equalizing all three stages then collapsed stage 3's outputs within a nanosecond. Stage 3 was taken out of the equalizer and stays out. Most of the code-15 symptom came from the testbench fault below, so this change alone did not cure it.
 
-**Latch misjudges large overdrives at the hot and fast corners (open).** With stage 3 out of the equalizer, the trim search at tt and at ss, -20 C gives clean ramps, but at ss, 100 C, ff, 100 C and ff, -20 C the top codes still read wrong offsets in 27 of 150 samples. Traced at ss, 100 C, code 15: stage 3 drove +0.6 V with its positive output at VDD, the StrongARM's tail node had charged to about 1.18 V through the input device during reset, and after the strobe ON fell first although XP discharged first. The root cause inside the latch is not found yet. A second try, equalizing stage 1 alone, helped at ff, 100 C but failed more samples at ff, -20 C and was reverted. The trim rows stand in `signoff/pending` at those corners.
+**Strobe edge stepped over in the trim search.** The trim search misjudged whichever code sat at the 16th strobe (1937.5 ns), at every corner, once even against -0.46 V across the latch inputs. ngspice lost that PULSE edge's breakpoint and took one 0.28 ns step across the strobe and the whole regeneration, so the decision came from integration error. It was first taken for a latch that misjudged large overdrives at the hot and fast corners, and two changes to the equalizer were tried and reverted. Reversing the staircase only moved the failure to code 0, and a longer run did not help. The trim search, decide and overdrive benches give the strobe as a PWL, which starts every edge with a short step.
+
+**Latch decided by the time step.** With a W = 2, L = 0.15 tail and input pair at 1.55 V of input common mode, the StrongARM regenerated almost as soon as the strobe rose, so its pair had little time to integrate the input. At the default reltol of 1e-3 its threshold moved 15 to 30 mV at the latch (up to 1.5 mV at the comparator input), which made the ramp at ff, -20 C uneven. A W = 0.5, L = 0.5 tail and a W = 4, L = 0.3 pair give the same decisions at reltol 1e-3 as at 1e-5, in 0.6 to 1.1 ns.
+
+**Chain too slow for its settling phase.** With 16 µA stages the poles sat near 12 MHz, and stage 3 reached only 89 to 94 % of its final value by the strobe. Stage 1 runs at 56 µA with short loads and a larger band-limiting capacitor, stage 2 at 24 µA into a 16 µm² stage-3 pair. Every stage's pole is now above 23 MHz at ss, 100 C, stage 3 reaches 99 % by the strobe at the worst corner, and the comparator's noise from `.noise` fell at every corner (64 µV at tt, 73 µV at ss, 100 C).
 
 ## Front end
 
@@ -48,3 +52,17 @@ Each entry is a failure met while building Eurza, with its cause and the fix tha
 ## Converter
 
 **Plain count missed the window position.** The first transistor conversions at tt put every input in the right window, but a plain count of ones (FINE = 12 per one) was off by up to 119 codes (0.73 % of full scale at 0.4503 V). The error followed the last SAR trial's distance from the input, at about a third of it. The joined SAR leaves about 45 % of the residue charge on nodes 2 and 3, and node 2, which Cr2 fills at 1/64 a cycle, returns only part of it within 128 cycles. The decimator now weights the count by 3/4 (9 LSBs a one) and adds a quarter step (128 LSBs) for each step that the last trial lies above k-1. Worked on the five typical results, the largest error falls from 119 to 38 codes. The fitted ROM replaces this estimate once the model exists.
+
+## Comparator layout
+
+**Kit procedures drew nothing.** `sky130::subconn_guard_draw` and `sky130::mcon_draw` reported "width must be at least 0.6um" and drew nothing, because they read the box through `magic::i2u`, which expects internal units, while the script works in microns. The script switches to internal units around those calls.
+
+**Third-metal pads under minimum area.** Lone via2/via3 stacks with 0.4 × 0.4 µm third-metal pads broke met3.6 (0.24 µm²). The pads are 0.4 × 0.6 µm.
+
+**Second-metal spacing at the channel risers.** Square via2 landing pads sat 0.1 µm from the neighbouring equalizer line, which ran only 0.42 µm away (met2.2). The via2 pad is 0.28 µm tall, with the extra enclosure along the line only, and the equalizer lines are 0.5 µm apart.
+
+**Gate metal sized from the wrong option.** The kit's generator sizes a gate's first metal from `viagate`, not `polycov`, so the bias device's gate bar stayed full width 0.05 µm from the drain straps (met1.2). The bias device uses `viagate 80` together with `polycov 80`.
+
+**Latch n-well notches.** Each PMOS generator's own n-well stuck out 0.05 µm below the common latch well and left gaps under 1.27 µm (nwell.2a). The common well starts 0.25 µm lower.
+
+**Riser clash with wider stages.** With six load segments the stages widened, and the INP riser of the first channel landed on the trim DAC's bias riser in third metal. That riser runs beside the bias diode, where there is no third metal.
