@@ -106,19 +106,19 @@ C {devices/lab_pin.sym} 180 1040 0 0 {name=l66 lab=TRIM0}
 C {devices/lab_pin.sym} 220 1070 0 1 {name=l67 lab=C0}
 C {devices/lab_pin.sym} 220 1040 0 1 {name=l68 lab=VSS}
 T {steers bit 0 to OUTN when set} 140 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 1040 0 0 {name=MP0 L=0.5 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 1040 0 0 {name=MP0 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 1010 0 1 {name=l69 lab=C0}
 C {devices/lab_pin.sym} 440 1040 0 0 {name=l70 lab=TRIM0}
 C {devices/lab_pin.sym} 480 1070 0 1 {name=l71 lab=OUTP}
 C {devices/lab_pin.sym} 480 1040 0 1 {name=l72 lab=VDD}
-T {steers bit 0 to OUTP when clear} 400 1100 0 0 0.2 0.2 {}
+T {steers bit 0 to OUTP when clear; short and wide so that bit 3's 2 uA passes at ss, -20 C, where a 0.5 um device's |Vth| reaches 1.06 V on 1.26 V of drive} 400 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1040 0 0 {name=MN1 L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1010 0 1 {name=l73 lab=OUTN}
 C {devices/lab_pin.sym} 700 1040 0 0 {name=l74 lab=TRIM1}
 C {devices/lab_pin.sym} 740 1070 0 1 {name=l75 lab=C1}
 C {devices/lab_pin.sym} 740 1040 0 1 {name=l76 lab=VSS}
 T {steers bit 1 to OUTN when set} 660 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 1040 0 0 {name=MP1 L=0.5 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 1040 0 0 {name=MP1 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1010 0 1 {name=l77 lab=C1}
 C {devices/lab_pin.sym} 960 1040 0 0 {name=l78 lab=TRIM1}
 C {devices/lab_pin.sym} 1000 1070 0 1 {name=l79 lab=OUTP}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 1220 1040 0 0 {name=l82 lab=TRIM2}
 C {devices/lab_pin.sym} 1260 1070 0 1 {name=l83 lab=C2}
 C {devices/lab_pin.sym} 1260 1040 0 1 {name=l84 lab=VSS}
 T {steers bit 2 to OUTN when set} 1180 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1040 0 0 {name=MP2 L=0.5 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1040 0 0 {name=MP2 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1010 0 1 {name=l85 lab=C2}
 C {devices/lab_pin.sym} 1480 1040 0 0 {name=l86 lab=TRIM2}
 C {devices/lab_pin.sym} 1520 1070 0 1 {name=l87 lab=OUTP}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 1740 1040 0 0 {name=l90 lab=TRIM3}
 C {devices/lab_pin.sym} 1780 1070 0 1 {name=l91 lab=C3}
 C {devices/lab_pin.sym} 1780 1040 0 1 {name=l92 lab=VSS}
 T {steers bit 3 to OUTN when set} 1700 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 1040 0 0 {name=MP3 L=0.5 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 1040 0 0 {name=MP3 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 1010 0 1 {name=l93 lab=C3}
 C {devices/lab_pin.sym} 2000 1040 0 0 {name=l94 lab=TRIM3}
 C {devices/lab_pin.sym} 2040 1070 0 1 {name=l95 lab=OUTP}

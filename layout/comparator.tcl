@@ -28,8 +28,8 @@ set trim_bit_units {1 2 4 8}
 set trim_fixed_units 1
 set steer_n_w 0.5
 set steer_n_l 0.5
-set steer_p_w 0.5
-set steer_p_l 0.5
+set steer_p_w 1.5
+set steer_p_l 0.15
 
 # Size the StrongARM latch and its SR latch: name, kind, drain, gate, source,
 # width, length
@@ -272,6 +272,21 @@ proc substrate_ring {x1 y1 x2 y2} {
         sky130::mcon_draw vert
     }
     units microns
+}
+
+# Draw an n-well tap row with its contacts on a horizontal centre line, in
+# internal units as the kit's contact procedure needs
+proc ntap_row {left right y} {
+    box values [q $left]um [q [expr {$y - 0.085}]]um [q $right]um [q [expr {$y + 0.085}]]um
+    paint nsc
+    box grow e 0.08um
+    box grow w 0.08um
+    paint li
+    box grow e 0.04um
+    box grow w 0.04um
+    paint nsd
+    box values [q $left]um [q [expr {$y - 0.085}]]um [q $right]um [q [expr {$y + 0.085}]]um
+    sky130::mcon_draw horz
 }
 
 # Work out a stage's own geometry from its sizes
@@ -667,16 +682,7 @@ proc latch {x0 inp_x inn_x port_y eqb_y} {
     box values [q $left]um -0.085um [q $right]um 0.085um
     sky130::subconn_draw
     sky130::mcon_draw horz
-    box values [q $left]um [q [expr {$latch_vdd - 0.085}]]um [q $right]um [q [expr {$latch_vdd + 0.085}]]um
-    paint nsc
-    box grow e 0.08um
-    box grow w 0.08um
-    paint li
-    box grow e 0.04um
-    box grow w 0.04um
-    paint nsd
-    box values [q $left]um [q [expr {$latch_vdd - 0.085}]]um [q $right]um [q [expr {$latch_vdd + 0.085}]]um
-    sky130::mcon_draw horz
+    ntap_row $left $right $latch_vdd
     units microns
     rect nwell [expr {$left - 0.5}] [expr {$latch_p_bottom - 0.7}] [expr {$right + 0.5}] [expr {$latch_vdd + 0.6}]
     hwire m2 $latch_vdd $left [expr {$right + 0.7}] 0.8
@@ -881,16 +887,7 @@ proc trim {y0 outp_x outn_x vdd_x} {
 
     # Add the n-well, its tap and the supply drop
     units internal
-    box values [q $tap_left]um [q [expr {$vdd_y - 0.085}]]um [q $tap_right]um [q [expr {$vdd_y + 0.085}]]um
-    paint nsc
-    box grow e 0.08um
-    box grow w 0.08um
-    paint li
-    box grow e 0.04um
-    box grow w 0.04um
-    paint nsd
-    box values [q $tap_left]um [q [expr {$vdd_y - 0.085}]]um [q $tap_right]um [q [expr {$vdd_y + 0.085}]]um
-    sky130::mcon_draw horz
+    ntap_row $tap_left $tap_right $vdd_y
     box values [q $tap_left]um [q [expr {$n_stub_y - 0.9}]]um [q $tap_right]um [q [expr {$n_stub_y - 0.73}]]um
     sky130::subconn_draw
     units microns
