@@ -39,10 +39,11 @@ corners: all
 # Run each block's shortest bench at the crossed corners, outside CI
 CROSSED := ff_100C_1v70,ss_lowrc_100C_1v70,ff_highrc_m20C_1v90
 
+# Each run goes on after a failed row, so that every crossing is recorded
 crossed: all
-	signoff sim crossed/crossed.toml decide overdrive phase sampling --corner $(CROSSED) --out build/crossed/blocks
-	signoff sim crossed/crossed.toml trim --corner $(CROSSED) --out build/crossed/trim
-	signoff sim crossed/crossed.toml convert --corner $(CROSSED) --at vin=$(CORNER_INPUTS) --out build/crossed/convert
+	-signoff sim crossed/crossed.toml decide overdrive phase sampling --corner $(CROSSED) --out build/crossed/blocks
+	-signoff sim crossed/crossed.toml trim --corner $(CROSSED) --out build/crossed/trim
+	-signoff sim crossed/crossed.toml convert --corner $(CROSSED) --at vin=$(CORNER_INPUTS) --out build/crossed/convert
 
 # Run the measurement code's own tests
 unit:

@@ -45,9 +45,9 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst_n mode1 mode0 trim3 trim2 trim1 tri
 + fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + done bit bit_valid eurza
 
-* Solve with KLU and let the step grow to a third of a cycle between edges.
-* Both left the code, the fine count and the handoff residues unchanged at tt
-* and took a conversion from 228 s to 156 s of CPU.
+* Solve with KLU and let the step grow to a third of a cycle between edges
+* The 40 ns limit left the code, the fine count and the handoff residues
+* unchanged at tt, and took a conversion from 199 s to 156 s of CPU.
 .options klu
 .tran 1n 18.6u 0 40n
 

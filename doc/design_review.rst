@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the plan went to reviewers who had no part in it and who had only the specification and the plan. DR1 to DR9 are failures they showed by working concrete cases through it, each with the fix that the plan took and the run that covers it now. DR10 to DR12 come from a second reading of the fixed plan and have not been simulated as cases of their own. Where the covering part is not built yet, the case also stands in ``signoff/pending``.
+Before any design work the plan went to reviewers who had no part in it and who had only the specification and the plan. DR1 to DR9 are failures they showed by working concrete cases through it, each with the fix that the plan took and the run that covers it now. DR10 to DR12 come from a second reading of the fixed plan and have not been simulated as cases of their own. DR13 to DR17 come from a reading of the first converter as built, and DR18 to DR22 are the repairs made with them. Where the covering part is not built yet, the case also stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ Before any design work the plan went to reviewers who had no part in it and who 
    * - DR1
      - The decision drove the bottom plates directly, so part of a plate step landed while C1 to C3 were still joined at the handoff (about 1 mV of code error for 5 % of the step) or while Cr2 still touched node 1 in a fine cycle (fine error up to 1 mV).
      - high
-     - The chain opens while CLK is high in cycle 13. The segment selectors latch their level only on the phase generator's EN, which rises in the low phase after the comparator reports VALID, once P1 and JN have fallen, so node 1 floats while the plates move. The strobe comes from the phase generator.
-     - ``convert`` prints ``handoff_n1_mv`` to ``handoff_n3_mv`` at the end of cycle 13 and ``handoff_float_margin_ns``, the time from node 1's last switch opening to EN. At +0.05 V and tt (schematic, CI run of ``make test``) node 1 reads -102.2 mV after the plate step while nodes 2 and 3 keep the SAR residue of 3.35 and 3.36 mV, and EN rises 0.91 ns after P1 opens (0.72 to 1.24 ns over every corner run). The model comparison within 0.1 mV is not built yet.
+     - The chain opens while CLK is high in cycle 13. The segment selectors latch their level only on the phase generator's enables, which rise in the low phase after the comparator reports VALID (or from the timer of DR19 when it does not), once P1 and JN have fallen, so node 1 floats while the plates move. The strobe comes from the phase generator.
+     - ``convert`` prints ``handoff_n1_mv`` to ``handoff_n3_mv`` at the end of cycle 13 and ``handoff_float_margin_ns``, the time from node 1's last switch opening to EN. At +0.05 V and tt (``make test``, extracted comparator, schematic front end) node 1 reads -102.2 mV after the plate step while nodes 2 and 3 keep the SAR residue of 3.34 and 3.35 mV, and EN rises 1.31 ns after P1 opens (0.98 to 1.82 ns over every conversion of ``make test``). The model comparison within 0.1 mV is not built yet.
    * - DR2
      - Noise at ss, 100 C: kT/C of the whole floating network, two Cr openings a cycle and node-3 noise referred by C_total/C_sample gave 190 µV with 34 units, over the 150 µV row.
      - high
@@ -45,8 +45,8 @@ Before any design work the plan went to reviewers who had no part in it and who 
    * - DR7
      - Kit-cell selectors implied about 540 transistors and 14 minutes a conversion, too long for CI.
      - medium
-     - Custom transmission-gate selectors and one shared phase generator.
-     - CPU time of one typical conversion, recorded in the README.
+     - Custom transmission-gate selectors (22 transistors each) and one shared phase generator.
+     - CPU time of one typical conversion, recorded in the README, and DR13.
    * - DR8
      - The specification's two-capacitor serial feedback DAC was not in the plan.
      - high (as reported)
@@ -56,7 +56,7 @@ Before any design work the plan went to reviewers who had no part in it and who 
      - With 102 units and a 10 kΩ source, four sampling cycles gave only 6 τ.
      - medium
      - Sampling takes 8 cycles.
-     - ``convert`` at ±0.87 V measures the second frame, whose plates start from the previous frame's levels.
+     - ``sampling`` prints ``settle_error_uv`` for 8 sampling cycles from the previous frame's levels after a full-scale step through 10 kΩ, held by the row ``sampling_settle`` (at most 110 µV) at all five corners: 53.6 µV at ss, 100 C in ``make test``. ``convert`` measures the first frame after reset, which samples for 12 cycles.
    * - DR10
      - In mode 01 the feedback toggles between levels 15 and 18, so a zero offset gives one third ones, not one half. A tester that aims at equal ones and zeros picks an end code, and a plain count is 1 to 3 mV off.
      - high
@@ -66,9 +66,59 @@ Before any design work the plan went to reviewers who had no part in it and who 
      - The 15 ns decision row is judged on the schematic, so layout parasitics or an LVS failure would pass unseen.
      - high
      - A configuration of kind analog for the comparator core, with DRC, LVS and the decision row on its extracted netlist at all five corners.
-     - Not built yet (``comparator_analog``, ``comparator_layout``).
+     - ``signoff/comparator.toml`` holds ``decision_time`` on the extracted netlist at all five corners with DRC and LVS (1.78 ns at ss, 100 C in ``make test``), and ``signoff/eurza.toml`` simulates the extracted comparator in every bench.
    * - DR12
      - The preamplifier's input adds 50 to 90 fF to C3 and the switches load Cr2, moving the charge-transfer ratios by more than the ROM's ±2 %, and no row sees the resulting INL. The built comparator loads each side of node 3 with about 0.21 pF, about 16 % of C3, so the case holds with more margin than it claimed.
      - high
      - Take the effective ratios from the loaded circuit at each corner, centre the ROM fit on them, and apply the mismatch to these ratios in the model's INL runs.
      - Not built yet (``loaded_ratios``, ``rom_decimator``).
+   * - DR13
+     - CI budget: 18 conversions at 5 to 8 min, 150 trim searches at 16 to 24 s and the new benches, layout checks and model runs came to 173 to 259 CPU-minutes, over CI's 120-minute limit on a 2-core machine.
+     - high
+     - The conversion bench measures the first frame after reset, whose sampling starts from the reset level, and integrates power over that frame. ngspice solves it with KLU and a 40 ns step limit, which left the code, the fine count and the handoff residues unchanged at tt. The trim search bisects 7 steps about the trim's nominal line.
+     - CPU time of one conversion at tt and at the slowest corner, and user and wall time of a clean-clone ``.ci/run``, recorded in the README.
+   * - DR14
+     - The planted circuit fault patched the trim DAC's device lines, which the trim rework rewrote, and once the comparator is extracted no converter bench simulates the trim DAC's schematic.
+     - medium
+     - The fault moved to the phase generator, which stays a schematic: ``enable_timeout_early`` draws the timer resistor at a tenth of its length.
+     - signoff's faults check: ``valid_enable`` fails at all five corners (-0.0004 to 0.0007 ns against at least 5 ns in ``make test``).
+   * - DR15
+     - EN was fully off only 0.43 to 0.67 ns after the clock edge, while a flowed flip-flop at the fast corner can change LO and HI 0.3 to 0.6 ns after it.
+     - medium
+     - CLK now closes the selectors' enables directly. The phase bench prints the latest off time, and the flow must hold LO, HI, JOIN, SAMPLE and LOOP for at least that time plus margin.
+     - ``phase`` prints ``en_off_ns``, held by the row ``enable_off`` (at most 1 ns): 0.31 to 0.50 ns over the five corners in ``make test``. The flow's hold constraint is not built yet (``flow``).
+   * - DR16
+     - In input-short mode a short that ties the selectors to VCM without cutting the pins off lets +0.87 V through 10 kΩ push 43.5 µA through a switch, 158 codes of false offset that the trim search would build in.
+     - medium
+     - Series switches between the pins and the selectors, open in mode 01.
+     - Not built yet (``mode_input_short``).
+   * - DR17
+     - The overdrive bench as first ordered judged ±1 mV at TRIM 0 and 15, where the threshold sits 7 to 12 mV from zero, so it could never read zero wrong decisions.
+     - medium
+     - ±0.5 V and ±20 mV at TRIM 0, 8 and 15 in both orders, and ±1 mV only at TRIM 8 about a threshold bisected in the same run.
+     - ``overdrive`` prints ``wrong_decisions``, held by the row ``overdrive`` (at most 0): 0 at all five corners in ``make test``.
+   * - DR18
+     - The trim search misjudged one code in 20 to 27 of 30 samples at every corner, always the one judged at the 16th strobe, and further codes at ff, -20 C. ngspice lost that PULSE edge's breakpoint and stepped over the latch's regeneration, the latch's fast tail let the time step set its threshold (15 to 30 mV at the latch), and stage 3 reached only 89 to 94 % of its level by the strobe.
+     - high
+     - Benches give the strobe as a PWL. The StrongARM has a W = 0.5, L = 0.5 tail and a W = 4, L = 0.3 pair, so its pair integrates before it regenerates. Stage 1 runs at 56 µA and stage 2 at 24 µA into a 16 µm² stage-3 pair, so every stage settles within the high phase.
+     - ``trim``, 30 samples at all five corners: ``trimmed_offset`` at most 0.69 mV and ``trim_range`` at most 0.125 in ``make test``, with the extracted comparator. ``overdrive`` and ``decide`` at all five corners.
+   * - DR19
+     - A cycle with no decision left the plates where they were, after sampling on no reference at all, because EN needed VALID, while the controller counted whatever D held.
+     - high
+     - The phase generator raises its enable from a timer (a poly resistor into an NMOS gate capacitor, recharged while CLK is high) 24 to 33 ns after the falling edge when VALID stays low, so the SR latch's held decision is applied and counted.
+     - ``phase`` rows ``timeout_enable`` (3.52 ns at least before the rising edge once the 48-unit plate has settled) and ``valid_enable`` (a decision raises EN at least 7.5 ns before the timer would) at all five corners in ``make test``.
+   * - DR20
+     - At the start of sampling an input switch conducted for 0.17 to 0.42 ns while the last reference switch of the same plate was still on.
+     - medium
+     - The reference switches follow RST and the input switches follow SMP through a delay inverter.
+     - ``sampling`` row ``break_before_make``: 0.59 ns at least, at all five corners in ``make test``.
+   * - DR21
+     - Each trim bit was one device with m = 2^i, so a bit's units shared one mismatch draw and the step errors under mismatch were those of one device scaled by its weight.
+     - medium
+     - Each of the 15 steering units and the fixed unit is its own instance, with one switch pair per bit.
+     - ``trim``, 30 samples at all five corners.
+   * - DR22
+     - The locked corners pair slow transistors with high resistance and capacitance and fast with low, so a block that depends on a ratio of the two is never seen with them crossed.
+     - medium
+     - ``make crossed`` runs every block's short bench at fast transistors at 100 C and 1.7 V, slow transistors with low resistors and capacitors, and fast transistors with high resistors and capacitors. Slow transistors at -20 C and 1.7 V is a locked corner.
+     - ``doc/crossed_corners.md`` gives each block's result at each crossing.

@@ -34,6 +34,8 @@ Each entry is a failure met while building Eurza, with its cause and the fix tha
 
 **Latch decided by the time step.** With a W = 2, L = 0.15 tail and input pair at 1.55 V of input common mode, the StrongARM regenerated almost as soon as the strobe rose, so its pair had little time to integrate the input. At the default reltol of 1e-3 its threshold moved 15 to 30 mV at the latch (up to 1.5 mV at the comparator input), which made the ramp at ff, -20 C uneven. A W = 0.5, L = 0.5 tail and a W = 4, L = 0.3 pair give the same decisions at reltol 1e-3 as at 1e-5, in 0.6 to 1.1 ns.
 
+**Trim steering switch starved at ss, -20 C.** With the extracted comparator, 11 of 30 samples at ss, -20 C put codes 5 to 10 of the trim search off the ramp, with code 8 above code 7. The bit-3 PMOS steering switch (W = 0.5, L = 0.5) had a threshold of 1.06 V against 1.26 V of gate drive from stage 1's output, so it passed only 1.0 to 1.7 µA of the bit's 2 µA and its current node fell to 0.03 to 0.07 V. The PMOS switches are now W = 1.5, L = 0.15, whose lower threshold keeps the node within 35 mV of stage 1's output, and all 150 searches at the five corners give clean ramps.
+
 **Chain too slow for its settling phase.** With 16 µA stages the poles sat near 12 MHz, and stage 3 reached only 89 to 94 % of its final value by the strobe. Stage 1 runs at 56 µA with short loads and a larger band-limiting capacitor, stage 2 at 24 µA into a 16 µm² stage-3 pair. Every stage's pole is now above 23 MHz at ss, 100 C, stage 3 reaches 99 % by the strobe at the worst corner, and the comparator's noise from `.noise` fell at every corner (64 µV at tt, 73 µV at ss, 100 C).
 
 ## Front end
@@ -49,9 +51,19 @@ Each entry is a failure met while building Eurza, with its cause and the fix tha
 **EN closed after the controller's edge.** EN is fully off only 0.43 to 0.67 ns after CLK crosses 50 %, so a LO/HI change right at the edge could be latched. The controller's outputs reach the analog side 1 ns after its clock edge, which stands for its clock-to-output delay and wiring.
 
 
+**The enable timeout spread too far with a MIM capacitor.** Poly resistance and MIM capacitance both go high at ss and low at ff, so the first RC timer fired between 22.4 ns (ff, -20 C) and 38.9 ns (ss, -20 C), and the 48-unit plate settled up to 3.5 ns after the rising edge at ss. A strong-NMOS detector did not compensate, because its weak PMOS load loses more current at ss and it tripped lower there. An NMOS gate capacitor, which does not follow the capacitor corner, brought the range to 23.9 to 32.5 ns.
+
+**A free-running timer cost simulation time.** The first timer ramped in every cycle and its detector switched in mid low phase, which added about 8 % of time points to a conversion. The ramp is now gated by WAIT (low phase and no VALID), so in a cycle with a decision the detector never switches.
+
+**The reference override fought the weak pull-down.** With the reference switch's pull-up on RSTB, it fought the pull-down whose source (SMP) stays low until the input switches close. In the 3-unit selectors, both at minimum width, the reference gate stopped at 0.59 V at ss, -20 C, and the reference and input switches overlapped by 0.13 ns. The pull-up is now at least 1.26 µm wide.
+
+**The D-gated latch enables closed late.** Taking ENHI and ENLO from the enable's inverted node left the selectors' latch switches fully off only 0.72 ns after the rising edge at tt, 0.04 ns before P1B started to turn on. Feeding CLK into the enable gates brought this to 0.30 to 0.50 ns.
+
 ## Converter
 
 **Plain count missed the window position.** The first transistor conversions at tt put every input in the right window, but a plain count of ones (FINE = 12 per one) was off by up to 119 codes (0.73 % of full scale at 0.4503 V). The error followed the last SAR trial's distance from the input, at about a third of it. The joined SAR leaves about 45 % of the residue charge on nodes 2 and 3, and node 2, which Cr2 fills at 1/64 a cycle, returns only part of it within 128 cycles. The decimator now weights the count by 3/4 (9 LSBs a one) and adds a quarter step (128 LSBs) for each step that the last trial lies above k-1. Worked on the five typical results, the largest error falls from 119 to 38 codes. The fitted ROM replaces this estimate once the model exists.
+
+**Conversion too slow for CI.** Two frames took 9 min 13 s of CPU at tt. The bench now measures the first frame after reset and lets the step grow to 40 ns between edges, which gave 2 min 36 s with the schematic comparator and the same code. The extracted comparator, with its faster preamplifier and slower latch start, brought it back to 3 min 50 s at tt and 3 min 56 s at ss, -20 C, the slowest corner. Three further settings were tried at tt. Gear integration took 30 % longer. A doubled trtol and an itl4 of 40 changed neither the time points nor the time. Device bypass cut the CPU time by a quarter, but moved the code by one or two decisions at two of four corners and the reference energy by 5 %, so it was not taken. The conversion stays over the 3-minute target and stands in `signoff/pending`.
 
 ## Comparator layout
 
@@ -64,5 +76,7 @@ Each entry is a failure met while building Eurza, with its cause and the fix tha
 **Gate metal sized from the wrong option.** The kit's generator sizes a gate's first metal from `viagate`, not `polycov`, so the bias device's gate bar stayed full width 0.05 µm from the drain straps (met1.2). The bias device uses `viagate 80` together with `polycov 80`.
 
 **Latch n-well notches.** Each PMOS generator's own n-well stuck out 0.05 µm below the common latch well and left gaps under 1.27 µm (nwell.2a). The common well starts 0.25 µm lower.
+
+**MIM top plate left open in stage 3.** With each stage drawn at its own size, LVS found an unconnected net at stage 3's MIM top plate, because the narrower quad made its low-row OUTP track end short of the top-plate riser. The script draws a second-metal stub from each top-plate via back to the stage's axis.
 
 **Riser clash with wider stages.** With six load segments the stages widened, and the INP riser of the first channel landed on the trim DAC's bias riser in third metal. That riser runs beside the bias diode, where there is no third metal.
