@@ -66,7 +66,7 @@ Before any design work the plan went to reviewers who had no part in it and who 
      - The 15 ns decision row is judged on the schematic, so layout parasitics or an LVS failure would pass unseen.
      - high
      - A configuration of kind analog for the comparator core, with DRC, LVS and the decision row on its extracted netlist at all five corners.
-     - ``signoff/comparator.toml`` holds ``decision_time`` on the extracted netlist at all five corners with DRC and LVS (1.78 ns at ss, 100 C in ``make test``), and ``signoff/eurza.toml`` simulates the extracted comparator in every bench.
+     - ``signoff/comparator.toml`` holds ``decision_time`` on the extracted netlist at all five corners with DRC and LVS (1.79 ns at ss, 100 C in ``make test``), and ``signoff/eurza.toml`` simulates the extracted comparator in every bench.
    * - DR12
      - The preamplifier's input adds 50 to 90 fF to C3 and the switches load Cr2, moving the charge-transfer ratios by more than the ROM's ±2 %, and no row sees the resulting INL. The built comparator loads each side of node 3 with about 0.21 pF, about 16 % of C3, so the case holds with more margin than it claimed.
      - high
@@ -81,7 +81,7 @@ Before any design work the plan went to reviewers who had no part in it and who 
      - The planted circuit fault patched the trim DAC's device lines, which the trim rework rewrote, and once the comparator is extracted no converter bench simulates the trim DAC's schematic.
      - medium
      - The fault moved to the phase generator, which stays a schematic: ``enable_timeout_early`` draws the timer resistor at a tenth of its length.
-     - signoff's faults check: ``valid_enable`` fails at all five corners (-0.0004 to 0.0007 ns against at least 5 ns in ``make test``).
+     - signoff's faults check: ``valid_enable`` fails at all five corners (-0.0005 to 0.0007 ns against at least 5 ns in ``make test``).
    * - DR15
      - EN was fully off only 0.43 to 0.67 ns after the clock edge, while a flowed flip-flop at the fast corner can change LO and HI 0.3 to 0.6 ns after it.
      - medium
@@ -101,7 +101,7 @@ Before any design work the plan went to reviewers who had no part in it and who 
      - The trim search misjudged one code in 20 to 27 of 30 samples at every corner, always the one judged at the 16th strobe, and further codes at ff, -20 C. ngspice lost that PULSE edge's breakpoint and stepped over the latch's regeneration, the latch's fast tail let the time step set its threshold (15 to 30 mV at the latch), and stage 3 reached only 89 to 94 % of its level by the strobe.
      - high
      - Benches give the strobe as a PWL. The StrongARM has a W = 0.5, L = 0.5 tail and a W = 4, L = 0.3 pair, so its pair integrates before it regenerates. Stage 1 runs at 56 µA and stage 2 at 24 µA into a 16 µm² stage-3 pair, so every stage settles within the high phase.
-     - ``trim``, 30 samples at all five corners: ``trimmed_offset`` at most 0.69 mV and ``trim_range`` at most 0.125 in ``make test``, with the extracted comparator. ``overdrive`` and ``decide`` at all five corners.
+     - ``trim``, 30 samples at all five corners: ``trimmed_offset`` at most 0.69 mV and ``trim_range`` at most 0.108 in ``make test``, with the extracted comparator, and no code more than half a step off the ramp in any of the 150 samples. ``overdrive`` and ``decide`` at all five corners.
    * - DR19
      - A cycle with no decision left the plates where they were, after sampling on no reference at all, because EN needed VALID, while the controller counted whatever D held.
      - high

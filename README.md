@@ -18,13 +18,13 @@ Every figure below comes from `make test`, which runs `signoff run` on `signoff/
 | row | figure | limit | view | status | margin |
 |---|---|---|---|---|---|
 | window_typical: input inside the chosen window, five inputs at tt | 1.005 coarse LSB at 0.4503 V | at least 0.25 | extracted comparator, schematic front end | met | 0.755 LSB |
-| error_typical: final code against ideal, five inputs at tt | 0.179 % of full scale at 0.4503 V | at most 0.5 % | extracted comparator, schematic front end | met | 0.321 % |
+| error_typical: final code against ideal, five inputs at tt | 0.234 % of full scale at 0.4503 V | at most 0.5 % | extracted comparator, schematic front end | met | 0.266 % |
 | window_corners: 0.4503 V and 0.87 V at all five corners | 1.005 coarse LSB at tt, 0.4503 V | at least 0.25 | extracted comparator, schematic front end | met | 0.755 LSB |
-| error_corners: 0.4503 V and 0.87 V at all five corners | 0.234 % of full scale at ss -20 C, 0.4503 V | at most 0.5 % | extracted comparator, schematic front end | met | 0.266 % |
+| error_corners: 0.4503 V and 0.87 V at all five corners | 0.234 % of full scale at tt, 0.4503 V | at most 0.5 % | extracted comparator, schematic front end | met | 0.266 % |
 | power at tt, supply, reference and input | 231 µW at 0.05 V (logic left out, since d_cosim draws nothing) | at most 400 µW | extracted comparator, schematic front end | met | 169 µW |
-| trimmed_offset, best code per sample | 0.69 mV at ss -20 C, sample 9 | at most 1 mV | extracted comparator | met | 0.31 mV |
-| trim_range, sigma of untrimmed offset over reach | 0.125 at ss -20 C | at most 0.25 | extracted comparator | met | 0.125 |
-| decision_time at 1 mV overdrive from the filter capacitor | 1.78 ns at ss 100 C | at most 15 ns | extracted comparator | met | 13.2 ns |
+| trimmed_offset, best code per sample | 0.69 mV at ff 100 C, sample 12 | at most 1 mV | extracted comparator | met | 0.31 mV |
+| trim_range, sigma of untrimmed offset over reach | 0.108 at ss -20 C | at most 0.25 | extracted comparator | met | 0.142 |
+| decision_time at 1 mV overdrive from the filter capacitor | 1.79 ns at ss 100 C, in both configurations | at most 15 ns | extracted comparator | met | 13.2 ns |
 | comparator DRC and LVS | no DRC error in either deck, LVS match | zero errors, a match | layout | met | |
 | noise at ss 100 C (model, from .noise) | not built | at most 150 µV rms | | open | |
 | noise_stretch (model) | not built | at most 80 µV rms | | stretch | |
@@ -52,7 +52,7 @@ The block benches were also run outside CI at three crossed corners (fast transi
 
 `make test` measures the first frame after reset, which samples for 12 cycles. One conversion, `signoff sim signoff/eurza.toml convert --corner tt_27C_1v80 --at vin=0.05`, takes 3 min 50 s of CPU on one core, and 3 min 56 s at ss_m20C_1v70, the slowest corner, each measured with no other simulation running. That is over the design review's 3-minute target (DR13), and stands in `signoff/pending`. A trim search takes 12.6 s of CPU a sample at tt and 13.6 s at ss_m20C_1v70 on the extracted comparator, over the 10 s target, and also stands in `signoff/pending`.
 
-The whole of `.ci/run` on a clean clone with an empty HOME took CI_USER of CPU (user time) and CI_WALL of wall time on 8 cores.
+The whole of `.ci/run` on a clean clone with an empty HOME, at commit bdc6f57, took 109 min 28 s of CPU (user time) and 14 min 46 s of wall time on 8 cores. It ended with SIGNOFF PASS on `signoff/comparator.toml` and SIGNOFF OPEN on `signoff/eurza.toml`, whose only failing items are the rows in `signoff/pending`. The trim search there found no code more than half a step off the ramp in any of its 150 samples.
 
 ## Feedback levels through the coarse array
 
