@@ -78,7 +78,7 @@ layout-png: build/layout/comparator.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/comparator_layout.png
 
 # Layout checks, made by signoff on the comparator's own configuration
-lvs: all layout
+lvs: all
 	signoff run signoff/comparator.toml --only lvs,pex
 
 drc: layout
