@@ -8,7 +8,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rtl typ corners crossed test unit signoff pending clean layout layout-png lvs drc
+.PHONY: all netlists rtl typ corners crossed test unit signoff pending clean layout layout-png lvs drc flow datasheet
 
 all: netlists rtl layout
 
@@ -49,11 +49,12 @@ crossed: all
 unit:
 	$(PYTHON) -m unittest discover -s tests/unit -p 'test_*.py' -v
 
-# Sign off every configuration, then list what is still open
+# Sign off every configuration, list what is still open, then write the datasheet
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
-	$(MAKE) --no-print-directory pending; exit $$status
+	$(MAKE) --no-print-directory pending; \
+	$(MAKE) --no-print-directory datasheet || status=1; exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
@@ -85,7 +86,7 @@ drc: layout
 	signoff run signoff/comparator.toml --only drc
 
 # Controller library for d_cosim
-RTL_SOURCES := rtl/eurza_controller.sv rtl/eurza_cosim.sv
+RTL_SOURCES := rtl/eurza_weights.sv rtl/eurza_controller.sv rtl/eurza_cosim.sv
 RTL_TESTS := $(basename $(notdir $(wildcard tests/rtl/*_tb.sv)))
 NGSPICE_SHIM ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
 VERILATED := build/rtl/verilated
@@ -105,8 +106,8 @@ build/rtl/eurza_cosim.so: $(RTL_SOURCES)
 	sed -n 's/^ *VL_INOUT\([0-9]*\)(&\([^)]*\));.*/VL_DATA(\1,\2)/p' $(VERILATED)/Vlng.h > $(VERILATED)/inouts.h
 	@printf 'VL_DATA(16,in_vec,8,0)\n' | cmp -s - $(VERILATED)/inputs.h \
 	  || { echo "rtl: input ports are not in_vec[8:0]"; cat $(VERILATED)/inputs.h; exit 1; }
-	@printf 'VL_DATA(,out_high,24,0)\nVL_DATA(,out_low,31,0)\n' | cmp -s - $(VERILATED)/outputs.h \
-	  || { echo "rtl: output ports are not out_high[24:0], out_low[31:0]"; cat $(VERILATED)/outputs.h; exit 1; }
+	@printf 'VL_DATA(,out_high,25,0)\nVL_DATA(,out_low,31,0)\n' | cmp -s - $(VERILATED)/outputs.h \
+	  || { echo "rtl: output ports are not out_high[25:0], out_low[31:0]"; cat $(VERILATED)/outputs.h; exit 1; }
 	@test ! -s $(VERILATED)/inouts.h || { echo "rtl: unexpected inout ports"; exit 1; }
 	@echo "rtl: compiling the d_cosim library"
 	verilator --cc --build --exe --build-jobs 2 -sv --top-module eurza_cosim --prefix Vlng --Mdir $(VERILATED) \
@@ -117,17 +118,78 @@ build/rtl/eurza_cosim.so: $(RTL_SOURCES)
 	  $(VERILATED)/Vlng__ALL.a -pthread -o $@
 	@echo "rtl: wrote $@"
 
+# Copy the weight package for Icarus
+# Icarus 13 rejects array parameters, so its copy declares WEIGHT as a const
+# package variable with the same values. Verilator and Yosys read the original.
+ICARUS_WEIGHTS := build/rtl/eurza_weights_icarus.sv
+ICARUS_SOURCES := $(ICARUS_WEIGHTS) $(filter-out rtl/eurza_weights.sv,$(RTL_SOURCES))
+
+$(ICARUS_WEIGHTS): rtl/eurza_weights.sv
+	@mkdir -p $(dir $@)
+	sed 's/^\( *\)localparam \(logic signed \[WIDTH-1:0\] WEIGHT \[128\]\)/\1const \2/' $< > $@
+	@grep -q '^ *const logic signed \[WIDTH-1:0\] WEIGHT \[128\]' $@ \
+	  || { echo "rtl: no WEIGHT [128] array in $<"; rm -f $@; exit 1; }
+
 # Run every Icarus bench in tests/rtl
-rtl-test: $(RTL_SOURCES)
+rtl-test: $(ICARUS_SOURCES)
 	@mkdir -p build/rtl/tests
 	@set -eo pipefail; for test in $(RTL_TESTS); do \
 	  echo "rtl-test: $$test"; \
 	  iverilog -g2012 -Wall -Wno-timescale -I tests/rtl -s $$test -o build/rtl/tests/$$test.vvp \
-	    tests/rtl/$$test.sv $(RTL_SOURCES); \
+	    $(ICARUS_SOURCES) tests/rtl/$$test.sv; \
 	  vvp -n build/rtl/tests/$$test.vvp | tee build/rtl/tests/$$test.log; \
 	  grep -q ' 0 failures$$' build/rtl/tests/$$test.log; \
 	done
 	@echo "rtl-test: all benches passed"
+
+# Convert in input short at three trims, then at TRIM 8 with live pins, outside CI
+# FINE must rise or fall steadily with TRIM, and stay within 4 codes across the pins.
+.PHONY: short
+
+short: all
+	signoff sim signoff/eurza.toml short -j 2 --corner tt_27C_1v80 --at trim=0,8,15 --at vin=0 --out build/short/trim
+	signoff sim signoff/eurza.toml short -j 2 --corner tt_27C_1v80 --at trim=8 --at vin=0.87,-0.87 --out build/short/pins
+	@for log in build/short/trim/spec/short/*/run.log build/short/pins/spec/short/*/run.log; do \
+	  echo "== $$(basename $$(dirname $$log))"; \
+	  grep -E '^(code|coarse|fine|ones|ones_density|pin_current_na) = ' $$log || { echo "short: no figures in $$log"; exit 1; }; \
+	done
+
+# Real-number model
+MODEL_BUILD := build/model
+
+.PHONY: rom model model-corners model-sweep
+
+# Extract the model's parameters at each row's corners, run the model and compare it with the transistors
+model: all
+	signoff sim signoff/eurza.toml model -j 2 --out $(MODEL_BUILD)/bench
+
+# Refit the decimator ROM on the loop parameters extracted at the five corners
+rom: all
+	signoff sim model/rom.toml ratios --corner $(CORNERS) -j 2 --out $(MODEL_BUILD)/rom
+	$(PYTHON) model/fit_rom.py --spread 4 --params $(MODEL_BUILD)/rom/spec/ratios/*/params.txt --build $(MODEL_BUILD)/rom/fit
+
+# Model INL and codes at the corner estimates, outside CI
+model-corners:
+	$(PYTHON) model/inl_corners.py --build $(MODEL_BUILD)/corners --out $(MODEL_BUILD)/corners
+
+# Loop sizing sweep, outside CI
+model-sweep:
+	@mkdir -p $(MODEL_BUILD)
+	$(PYTHON) model/sweep.py --build $(MODEL_BUILD)/sweep --out $(MODEL_BUILD)/sweep.txt
+
+# Controller through the stock sky130_fd_sc_hd OpenROAD flow
+flow: all
+	signoff sim signoff/eurza.toml flow --out build/flow
+
+# Datasheet from the last signoff run; matplotlib lives in a venv of its own
+DATASHEET_PYTHON ?= build/venv/bin/python
+
+$(DATASHEET_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib
+
+datasheet: $(DATASHEET_PYTHON)
+	$(DATASHEET_PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build

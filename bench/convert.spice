@@ -20,18 +20,23 @@ Rinn vinn_src vinn 10k
 Vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
 Rclk clk_src clk 50
 
-* tester pins: reset released between edges, normal mode, trim at mid code
+* tester pins: reset released between edges, then the mode and trim codes bit by bit
+.param mode=0
+.param trim=8
 Vrst rst_src 0 pwl(0 0 190n 0 191n {vdd})
 Rrst rst_src rst_n 50
-Vmode mode_src 0 0
-Rmode1 mode_src mode1 50
-Rmode0 mode_src mode0 50
-Vtrimh trimh_src 0 {vdd}
-Rtrim3 trimh_src trim3 50
-Vtriml triml_src 0 0
-Rtrim2 triml_src trim2 50
-Rtrim1 triml_src trim1 50
-Rtrim0 triml_src trim0 50
+Vmode1 mode1_src 0 {vdd*(floor(mode/2) - 2*floor(mode/4))}
+Rmode1 mode1_src mode1 50
+Vmode0 mode0_src 0 {vdd*(mode - 2*floor(mode/2))}
+Rmode0 mode0_src mode0 50
+Vtrim3 trim3_src 0 {vdd*(floor(trim/8) - 2*floor(trim/16))}
+Rtrim3 trim3_src trim3 50
+Vtrim2 trim2_src 0 {vdd*(floor(trim/4) - 2*floor(trim/8))}
+Rtrim2 trim2_src trim2 50
+Vtrim1 trim1_src 0 {vdd*(floor(trim/2) - 2*floor(trim/4))}
+Rtrim1 trim1_src trim1 50
+Vtrim0 trim0_src 0 {vdd*(trim - 2*floor(trim/2))}
+Rtrim0 trim0_src trim0 50
 
 * tester loads on the outputs
 Cdone done 0 50f

@@ -39,19 +39,19 @@ vlevn lvln 0 pwl(0 {vrefp-big/2} 70n {vrefp-big/2} 70.2n {vrefp+big/2} 195n {vre
 xswp lvlp gate inp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 xswn lvln gate inn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 
-* Node-2 stand-in under half of each C3
+* Node-2 stand-in under the feedforward units of each C3
 rn2p vref n2p 1k
 rn2n vref n2n 1k
 
-* C3, 16 units a side, and the wire load on node 3
+* C3, 24 units a side with 5 on node 2, and the wire load on node 3
 xc3a00 inp n2p sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3a01 inp n2p sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3a02 inp n2p sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3a03 inp n2p sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3a04 inp n2p sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
-xc3a05 inp n2p sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
-xc3a06 inp n2p sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
-xc3a07 inp n2p sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3a05 inp 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3a06 inp 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3a07 inp 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3a08 inp 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3a09 inp 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3a10 inp 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
@@ -60,14 +60,22 @@ xc3a12 inp 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3a13 inp 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3a14 inp 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3a15 inp 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3a16 inp 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3a17 inp 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3a18 inp 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3a19 inp 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3a20 inp 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3a21 inp 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3a22 inp 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3a23 inp 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3b00 inn n2n sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3b01 inn n2n sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3b02 inn n2n sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3b03 inn n2n sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3b04 inn n2n sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
-xc3b05 inn n2n sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
-xc3b06 inn n2n sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
-xc3b07 inn n2n sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3b05 inn 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3b06 inn 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3b07 inn 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3b08 inn 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3b09 inn 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3b10 inn 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
@@ -76,6 +84,14 @@ xc3b12 inn 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3b13 inn 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3b14 inn 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 xc3b15 inn 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3b16 inn 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3b17 inn 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3b18 inn 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3b19 inn 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3b20 inn 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3b21 inn 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3b22 inn 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
+xc3b23 inn 0 sky130_fd_pr__cap_mim_m3_1 W=6.175 L=6.175 MF=1 m=1
 cwp inp 0 10f
 cwn inn 0 10f
 

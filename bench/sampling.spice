@@ -33,6 +33,7 @@ Vsample sample 0 pwl(0 0 {tfirst+tctl} 0 {tfirst+tctl+tedge} {vdd}
 Vjoin join 0 pwl(0 0 {tfirst+tctl} 0 {tfirst+tctl+tedge} {vdd})
 Vloop loop 0 0
 Vone one 0 {vdd}
+Vshort short 0 0
 
 * comparator outputs through the output resistance of its latch
 * A decision comes 2 ns after every falling edge, and in the low phase before edge 0.
@@ -48,13 +49,14 @@ Rvalid valid_src valid 1k
 xphase vdd 0 clk sample join loop valid d db rst rstb smp smpb jn jnb p1 p1b p2 p2b strobe
 + enhi enhib enlo enlob phase_generator
 
-* segment selectors as in the converter
-xsel0 vdd 0 vrefp vrefn vinp vinn 0 0 enhi enhib enlo enlob rst rstb smp smpb b0p b0n segment_selector SIZE=3
-xsel1 vdd 0 vrefp vrefn vinp vinn 0 0 enhi enhib enlo enlob rst rstb smp smpb b1p b1n segment_selector SIZE=6
-xsel2 vdd 0 vrefp vrefn vinp vinn 0 0 enhi enhib enlo enlob rst rstb smp smpb b2p b2n segment_selector SIZE=12
-xsel3 vdd 0 vrefp vrefn vinp vinn 0 0 enhi enhib enlo enlob rst rstb smp smpb b3p b3n segment_selector SIZE=24
-xsel4 vdd 0 vrefp vrefn vinp vinn one one enhi enhib enlo enlob rst rstb smp smpb b4p b4n segment_selector SIZE=48
-xsel5 vdd 0 vrefp vrefn vinp vinn one one enhi enhib enlo enlob rst rstb smp smpb b5p b5n segment_selector SIZE=3
+* input series switches in normal mode, then the segment selectors as in the converter
+xshort vdd 0 vinp vinn vcm short sel_inp sel_inn input_short
+xsel0 vdd 0 vrefp vrefn sel_inp sel_inn 0 0 enhi enhib enlo enlob rst rstb smp smpb b0p b0n segment_selector SIZE=3
+xsel1 vdd 0 vrefp vrefn sel_inp sel_inn 0 0 enhi enhib enlo enlob rst rstb smp smpb b1p b1n segment_selector SIZE=6
+xsel2 vdd 0 vrefp vrefn sel_inp sel_inn 0 0 enhi enhib enlo enlob rst rstb smp smpb b2p b2n segment_selector SIZE=12
+xsel3 vdd 0 vrefp vrefn sel_inp sel_inn 0 0 enhi enhib enlo enlob rst rstb smp smpb b3p b3n segment_selector SIZE=24
+xsel4 vdd 0 vrefp vrefn sel_inp sel_inn one one enhi enhib enlo enlob rst rstb smp smpb b4p b4n segment_selector SIZE=48
+xsel5 vdd 0 vrefp vrefn sel_inp sel_inn one one enhi enhib enlo enlob rst rstb smp smpb b5p b5n segment_selector SIZE=3
 xsel6 vdd 0 vrefp vrefn vcm vcm 0 0 enhi enhib enlo enlob rst rstb smp smpb b6p b6n segment_selector SIZE=3
 xsel7 vdd 0 vrefp vrefn vcm vcm 0 0 enhi enhib enlo enlob rst rstb smp smpb b7p b7n segment_selector SIZE=3
 
@@ -123,6 +125,9 @@ cw_b6p b6p 0 10f
 cw_b6n b6n 0 10f
 cw_b7p b7p 0 10f
 cw_b7n b7n 0 10f
+cw_short short 0 10f
+cw_sel_inp sel_inp 0 30f
+cw_sel_inn sel_inn 0 30f
 
 * A 1 ns step limit reads both figures within 0.03 ns and 2.2 uV of a 0.1 ns run at tt,
 * ss -20 C and ff -20 C, at a quarter of its time.
@@ -130,7 +135,7 @@ cw_b7n b7n 0 10f
 
 .control
 set num_threads=1
-save vdd_src vinp_src vinn_src clk sample rst rstb smp smpb vrefp vrefn vinp vinn vcm n1p n1n
+save vdd_src vinp_src vinn_src clk sample rst rstb smp smpb vrefp vrefn sel_inp sel_inn vcm n1p n1n
 foreach s 0 1 2 3 4 5 6 7
   save b{$s}p b{$s}n xsel{$s}.pgate_p xsel{$s}.ngate_p xsel{$s}.pgate_n xsel{$s}.ngate_n
   save @m.xsel{$s}.xmbpp.msky130_fd_pr__pfet_01v8[vth] @m.xsel{$s}.xmbpn.msky130_fd_pr__nfet_01v8[vth]
@@ -164,7 +169,7 @@ let twindow = te0 + 10n
 * a PMOS as the source. A plate's reference pair is off when both its devices are, and its
 * input switch conducts when either of its devices does.
 foreach s 0 1 2 3 4 5 6 7
-  set input = vinp
+  set input = sel_inp
   if $s gt 5
     set input = vcm
   end
@@ -196,7 +201,7 @@ foreach s 0 1 2 3 4 5 6 7
     end
   end
 
-  set input = vinn
+  set input = sel_inn
   if $s gt 5
     set input = vcm
   end
@@ -236,9 +241,9 @@ end
 * Sampled charge as the controller ends sampling at edge 8
 * The charge is read from the plate and top-plate levels where SAMPLE starts to fall, before
 * the reset and input switches open, so their charge injection is left out and the figure
-* is the settling alone. The joined nodes hold 174 units to fixed potentials (C1, C2 and
-* half of C3; Cr2, Cr3 and the other half of C3 lie between joined nodes) and 96 units of
-* C1 sample the input.
+* is the settling alone. The joined nodes hold 177 units to fixed potentials (C1, C2 and
+* the 19 grounded units of C3; Cr2, Cr3 and the 5 feedforward units of C3 lie between
+* joined nodes) and 96 units of C1 sample the input.
 let vhigh = vsup - vlow
 let tlimit = te8 + 5n
 meas tran tend when v(sample)=$&vhigh fall=1 from=$&te8 to=$&tlimit
@@ -273,7 +278,7 @@ meas tran vtp find v(n1p) at=$&tend
 meas tran vtn find v(n1n) at=$&tend
 meas tran vsp find v(vinp_src) at=$&tend
 meas tran vsn find v(vinn_src) at=$&tend
-let sampled = (plates - 174*(vtp - vtn))/96
+let sampled = (plates - 177*(vtp - vtn))/96
 let levels_ok = (read eq 8) and (vtp gt 0) and (vtn gt 0) and (vsp gt 0) and (vsn gt 0)
 if levels_ok and (te8 gt te0) and (tend gt te8) and (rst_at gt vhigh) and (smp_at gt vhigh)
   let settle_error_uv = abs(sampled - (vsp - vsn))*1e6

@@ -11,18 +11,18 @@
 ain [TRIM3 TRIM2 TRIM1 TRIM0 MODE1 MODE0 D RST_N CLK]
 + [d_trim3 d_trim2 d_trim1 d_trim0 d_mode1 d_mode0 d_d d_rst_n d_clk] to_logic
 actl [d_trim3 d_trim2 d_trim1 d_trim0 d_mode1 d_mode0 d_d d_rst_n d_clk]
-+ [d_bit_valid d_bit
++ [d_short d_bit_valid d_bit
 + d_done d_fine10 d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
 + d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_over d_code13 d_code12 d_code11 d_code10
 + d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_tq3 d_tq2 d_tq1
 + d_tq0 d_hi7 d_hi6 d_hi5 d_hi4 d_hi3 d_hi2 d_hi1 d_hi0 d_lo7 d_lo6 d_lo5 d_lo4 d_lo3 d_lo2 d_lo1
 + d_lo0 d_loop d_join d_sample] controller
-aout [d_bit_valid d_bit d_done d_fine10 d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3
+aout [d_short d_bit_valid d_bit d_done d_fine10 d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3
 + d_fine2 d_fine1 d_fine0 d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_over d_code13 d_code12
 + d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 + d_tq3 d_tq2 d_tq1 d_tq0 d_hi7 d_hi6 d_hi5 d_hi4 d_hi3 d_hi2 d_hi1 d_hi0 d_lo7 d_lo6 d_lo5 d_lo4
 + d_lo3 d_lo2 d_lo1 d_lo0 d_loop d_join d_sample]
-+ [BIT_VALID BIT DONE FINE10 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 COARSE4
++ [SHORT BIT_VALID BIT DONE FINE10 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 COARSE4
 + COARSE3 COARSE2 COARSE1 COARSE0 OVER CODE13 CODE12 CODE11 CODE10 CODE9 CODE8 CODE7 CODE6 CODE5
 + CODE4 CODE3 CODE2 CODE1 CODE0 TQ3 TQ2 TQ1 TQ0 HI7 HI6 HI5 HI4 HI3 HI2 HI1 HI0 LO7 LO6 LO5 LO4 LO3
 + LO2 LO1 LO0 LOOP JOIN SAMPLE] to_analog
@@ -34,13 +34,16 @@ aout [d_bit_valid d_bit d_done d_fine10 d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 
 xphase VDD VSS CLK SAMPLE JOIN LOOP VALID D DB RST RSTB SMP SMPB JN JNB P1 P1B P2 P2B STROBE
 + ENHI ENHIB ENLO ENLOB phase_generator
 
+* input short: series switches cut the pins off and VCM is sampled in mode 01
+xshort VDD VSS VINP VINN VCM SHORT SEL_INP SEL_INN input_short
+
 * segment selectors, switches scaled to the segment
-xsel0 VDD VSS VREFP VREFN VINP VINN LO0 HI0 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B0P B0N segment_selector SIZE=3
-xsel1 VDD VSS VREFP VREFN VINP VINN LO1 HI1 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B1P B1N segment_selector SIZE=6
-xsel2 VDD VSS VREFP VREFN VINP VINN LO2 HI2 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B2P B2N segment_selector SIZE=12
-xsel3 VDD VSS VREFP VREFN VINP VINN LO3 HI3 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B3P B3N segment_selector SIZE=24
-xsel4 VDD VSS VREFP VREFN VINP VINN LO4 HI4 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B4P B4N segment_selector SIZE=48
-xsel5 VDD VSS VREFP VREFN VINP VINN LO5 HI5 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B5P B5N segment_selector SIZE=3
+xsel0 VDD VSS VREFP VREFN SEL_INP SEL_INN LO0 HI0 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B0P B0N segment_selector SIZE=3
+xsel1 VDD VSS VREFP VREFN SEL_INP SEL_INN LO1 HI1 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B1P B1N segment_selector SIZE=6
+xsel2 VDD VSS VREFP VREFN SEL_INP SEL_INN LO2 HI2 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B2P B2N segment_selector SIZE=12
+xsel3 VDD VSS VREFP VREFN SEL_INP SEL_INN LO3 HI3 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B3P B3N segment_selector SIZE=24
+xsel4 VDD VSS VREFP VREFN SEL_INP SEL_INN LO4 HI4 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B4P B4N segment_selector SIZE=48
+xsel5 VDD VSS VREFP VREFN SEL_INP SEL_INN LO5 HI5 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B5P B5N segment_selector SIZE=3
 xsel6 VDD VSS VREFP VREFN VCM VCM LO6 HI6 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B6P B6N segment_selector SIZE=3
 xsel7 VDD VSS VREFP VREFN VCM VCM LO7 HI7 ENHI ENHIB ENLO ENLOB RST RSTB SMP SMPB B7P B7N segment_selector SIZE=3
 
@@ -131,6 +134,9 @@ cw_b6n B6N VSS 10f
 cw_b7p B7P VSS 10f
 cw_b7n B7N VSS 10f
 cw_sample SAMPLE VSS 10f
+cw_short SHORT VSS 10f
+cw_sel_inp SEL_INP VSS 30f
+cw_sel_inn SEL_INN VSS 30f
 cw_join JOIN VSS 10f
 cw_loop LOOP VSS 10f
 cw_tq0 TQ0 VSS 10f

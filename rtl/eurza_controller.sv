@@ -1,6 +1,8 @@
 // Eurza conversion controller
 
-module eurza_controller (
+module eurza_controller
+  import eurza_weights::*;
+(
   input  logic        CLK,
   input  logic        RST_N,
   input  logic        D,
@@ -12,6 +14,7 @@ module eurza_controller (
   output logic [7:0]  LO,
   output logic [7:0]  HI,
   output logic [3:0]  TRIM_Q,
+  output logic        SHORT,
   output logic [13:0] CODE,
   output logic        OVER,
   output logic [4:0]  COARSE,
@@ -29,6 +32,15 @@ module eurza_controller (
   localparam int RESULT_CYCLE = 142;
   localparam logic [5:0] MID_LEVEL = 6'd17;
   localparam logic [3:0] MID_TRIM  = 4'd8;
+  localparam logic [4:0] SHORT_K   = 5'd16;
+
+  localparam logic [1:0] MODE_NORMAL = 2'b00;
+  localparam logic [1:0] MODE_SHORT  = 2'b01;
+  localparam logic [1:0] MODE_RAW    = 2'b10;
+  localparam logic [1:0] MODE_COARSE = 2'b11;
+
+  localparam int RAW_WIDTH = ((WIDTH > 16) ? WIDTH : 16) + 1;
+  localparam logic signed [WIDTH-1:0] HALF_LSB = WIDTH'(1 << (FRACTION - 1));
 
   // Level to segment bits
   // Segments 0 to 4 carry b = clamp(L-1, 0, 31) in binary, segments 5 to 7
@@ -61,20 +73,19 @@ module eurza_controller (
   assign reset_n = reset_sync[1];
 
   // Frame state
-  logic [7:0] cycle;
-  logic [7:0] next_cycle;
-  logic [4:0] trial;
-  logic [3:0] step;
-  logic [4:0] coarse_k;
-  logic [7:0] ones;
-  logic       trial_above;
-
-  // Only the normal mode is built, so the latched mode is not read yet
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [1:0] mode_q;
-  /* verilator lint_on UNUSEDSIGNAL */
+  logic [7:0]              cycle;
+  logic [7:0]              next_cycle;
+  logic [4:0]              trial;
+  logic [3:0]              step;
+  logic [4:0]              coarse_k;
+  logic [1:0]              mode_q;
+  logic [1:0]              frame_mode;
+  logic signed [WIDTH-1:0] accumulator;
 
   assign next_cycle = (cycle == 8'(LAST_CYCLE)) ? 8'd0 : cycle + 8'd1;
+
+  // Mode of the frame that the next edge belongs to
+  assign frame_mode = (next_cycle == 8'd0) ? MODE : mode_q;
 
   // Next SAR trial and window
   logic [4:0]  next_trial;
@@ -87,48 +98,72 @@ module eurza_controller (
   assign next_k      = D ? trial : trial - 5'd1;
   assign trial_level = {1'b0, next_trial} + 6'd1;
 
-  // Final code
-  // The joined SAR leaves part of the residue on nodes 2 and 3, and the slow
-  // node 2 returns only some of it within 128 cycles, so a plain count of ones
-  // errs by about a third of the last trial's distance from the input. The
-  // count is therefore weighted 3/4 (9 LSBs a one) and the last trial, one or
-  // two steps above k-1, adds a quarter step (128 LSBs) for each step.
-  logic [10:0]        fine_value;
-  logic signed [16:0] raw_code;
+  // Weight of this fine cycle
+  logic [6:0]              tap;
+  logic signed [WIDTH-1:0] tap_weight;
+  logic signed [WIDTH-1:0] first_sum;
 
-  assign fine_value = {ones, 3'b000} + {3'b000, ones} + (trial_above ? 11'd256 : 11'd128);
-  assign raw_code   = $signed({3'b000, coarse_k, 9'd0}) - 17'sd512
-                    + $signed({6'd0, fine_value});
+  assign tap        = 7'(next_cycle - 8'(FIRST_COUNT));
+  assign tap_weight = D ? WEIGHT[tap] : '0;
+
+  // Start the sum from the last trial's term and the rounding half
+  // D at the handoff edge is the last trial's decision: high leaves the trial
+  // one step above k-1, low leaves it two steps above.
+  assign first_sum = (frame_mode == MODE_SHORT || D) ? BASE_ONE_STEP + HALF_LSB
+                                                    : BASE_TWO_STEPS + HALF_LSB;
+
+  // Final code
+  logic signed [WIDTH-1:0]     fine_sum;
+  logic signed [RAW_WIDTH-1:0] raw_code;
+  logic [10:0]                 fine_port;
+
+  assign fine_sum = accumulator >>> FRACTION;
+
+  assign raw_code = (mode_q == MODE_COARSE)
+                  ? $signed(RAW_WIDTH'({coarse_k, 9'd256}))
+                  : RAW_WIDTH'($signed({1'b0, coarse_k, 9'd0})) - RAW_WIDTH'(512)
+                    + RAW_WIDTH'(fine_sum);
+
+  // Clamp FINE to its 11-bit port
+  // CODE is saturated on the full sum, so a clamped FINE never changes CODE.
+  // Coarse-only frames report 768, which keeps CODE = (COARSE-1)*512 + FINE.
+  assign fine_port = (mode_q == MODE_COARSE) ? 11'd768
+                   : (fine_sum < 0)          ? 11'd0
+                   : (fine_sum > WIDTH'(2047)) ? 11'd2047
+                   : fine_sum[10:0];
 
   always_ff @(posedge CLK or negedge reset_n)
     if (!reset_n) begin
-      cycle     <= 8'(LAST_CYCLE);
-      mode_q    <= 2'b00;
-      trial     <= 5'd16;
-      step      <= 4'd8;
-      coarse_k  <= 5'd0;
-      ones      <= 8'd0;
-      trial_above <= 1'b0;
-      SAMPLE    <= 1'b1;
-      JOIN      <= 1'b1;
-      LOOP      <= 1'b0;
-      LO        <= level_bits(MID_LEVEL);
-      HI        <= level_bits(MID_LEVEL);
-      TRIM_Q    <= MID_TRIM;
-      CODE      <= 14'd0;
-      OVER      <= 1'b0;
-      COARSE    <= 5'd0;
-      FINE      <= 11'd0;
-      DONE      <= 1'b0;
-      BIT       <= 1'b0;
-      BIT_VALID <= 1'b0;
+      cycle       <= 8'(LAST_CYCLE);
+      mode_q      <= MODE_NORMAL;
+      trial       <= 5'd16;
+      step        <= 4'd8;
+      coarse_k    <= 5'd0;
+      accumulator <= '0;
+      SAMPLE      <= 1'b1;
+      JOIN        <= 1'b1;
+      LOOP        <= 1'b0;
+      LO          <= level_bits(MID_LEVEL);
+      HI          <= level_bits(MID_LEVEL);
+      TRIM_Q      <= MID_TRIM;
+      SHORT       <= 1'b0;
+      CODE        <= 14'd0;
+      OVER        <= 1'b0;
+      COARSE      <= 5'd0;
+      FINE        <= 11'd0;
+      DONE        <= 1'b0;
+      BIT         <= 1'b0;
+      BIT_VALID   <= 1'b0;
     end else begin
       cycle     <= next_cycle;
       SAMPLE    <= next_cycle < 8'(SAR_START);
       JOIN      <= next_cycle < 8'(HANDOFF);
-      LOOP      <= next_cycle >= 8'(HANDOFF) && next_cycle <= 8'(LAST_COUNT);
+      LOOP      <= frame_mode != MODE_COARSE
+                   && next_cycle >= 8'(HANDOFF) && next_cycle <= 8'(LAST_COUNT);
       DONE      <= next_cycle == 8'(RESULT_CYCLE);
-      BIT_VALID <= next_cycle >= 8'(FIRST_COUNT) && next_cycle <= 8'(LAST_COUNT);
+      BIT_VALID <= frame_mode != MODE_COARSE
+                   && next_cycle >= 8'(FIRST_COUNT) && next_cycle <= 8'(LAST_COUNT);
+      SHORT     <= frame_mode == MODE_SHORT;
 
       // Latch mode and trim, park the plates on level 17
       if (next_cycle == 8'd0) begin
@@ -141,14 +176,18 @@ module eurza_controller (
       end
 
       // Offer both outcomes of the first trial
-      if (next_cycle == 8'(SAR_START)) begin
+      // In input short the plates stay on level 17 through the SAR cycles. That
+      // is the level a normal frame holds after its last trial when trial 16 is
+      // decided high, so k = 16 and the ROM's one-step term applies.
+      if (next_cycle == 8'(SAR_START) && frame_mode != MODE_SHORT) begin
         LO <= level_bits(6'({1'b0, trial} + 6'd1 - 6'(step)));
         HI <= level_bits(6'({1'b0, trial} + 6'd1 + 6'(step)));
       end
 
       // Resolve one trial, offer the next pair
       // The step is zero after edge 12, so the last trial is held on LO and HI.
-      if (next_cycle > 8'(SAR_START) && next_cycle < 8'(HANDOFF)) begin
+      if (next_cycle > 8'(SAR_START) && next_cycle < 8'(HANDOFF)
+          && frame_mode != MODE_SHORT) begin
         trial <= next_trial;
         step  <= next_step;
         LO    <= level_bits(trial_level - 6'(next_step));
@@ -157,32 +196,46 @@ module eurza_controller (
 
       // Choose k and open the window [k-1, k+2]
       if (next_cycle == 8'(HANDOFF)) begin
-        coarse_k    <= next_k;
-        trial_above <= !D;
-        ones        <= 8'd0;
-        LO       <= level_bits({1'b0, next_k});
-        HI       <= level_bits({1'b0, next_k} + 6'd3);
+        if (frame_mode == MODE_SHORT) begin
+          coarse_k <= SHORT_K;
+          LO       <= level_bits({1'b0, SHORT_K});
+          HI       <= level_bits({1'b0, SHORT_K} + 6'd3);
+        end else begin
+          coarse_k <= next_k;
+          LO       <= level_bits({1'b0, next_k});
+          HI       <= level_bits({1'b0, next_k} + 6'd3);
+        end
+        accumulator <= first_sum;
       end
 
-      // Count the feedback decisions
-      if (next_cycle >= 8'(FIRST_COUNT) && next_cycle <= 8'(LAST_COUNT)) begin
-        ones <= ones + {7'd0, D};
-        BIT  <= D;
+      // Park the plates after the SAR in coarse-only mode
+      if (next_cycle == 8'(HANDOFF) && frame_mode == MODE_COARSE) begin
+        LO <= level_bits(MID_LEVEL);
+        HI <= level_bits(MID_LEVEL);
       end
 
-      // Publish the result
+      // Weigh the feedback decisions
+      if (next_cycle >= 8'(FIRST_COUNT) && next_cycle <= 8'(LAST_COUNT)
+          && frame_mode != MODE_COARSE) begin
+        accumulator <= accumulator + tap_weight;
+        BIT         <= D;
+      end
+
+      // Publish the result, or hold it in raw bitstream mode
       if (next_cycle == 8'(RESULT_CYCLE)) begin
-        LO     <= level_bits(MID_LEVEL);
-        HI     <= level_bits(MID_LEVEL);
-        COARSE <= coarse_k;
-        FINE   <= fine_value;
-        OVER   <= raw_code < 0 || raw_code > 17'sd16383;
-        if (raw_code < 0)
-          CODE <= 14'd0;
-        else if (raw_code > 17'sd16383)
-          CODE <= 14'd16383;
-        else
-          CODE <= raw_code[13:0];
+        LO <= level_bits(MID_LEVEL);
+        HI <= level_bits(MID_LEVEL);
+        if (mode_q != MODE_RAW) begin
+          COARSE <= coarse_k;
+          FINE   <= fine_port;
+          OVER   <= raw_code < 0 || raw_code > RAW_WIDTH'(16383);
+          if (raw_code < 0)
+            CODE <= 14'd0;
+          else if (raw_code > RAW_WIDTH'(16383))
+            CODE <= 14'd16383;
+          else
+            CODE <= raw_code[13:0];
+        end
       end
     end
 

@@ -5,7 +5,7 @@
   logic        D     = 1'b0;
   logic [1:0]  MODE  = 2'b00;
   logic [3:0]  TRIM  = 4'd8;
-  logic        SAMPLE, JOIN, LOOP, OVER, DONE, BIT, BIT_VALID;
+  logic        SAMPLE, JOIN, LOOP, SHORT, OVER, DONE, BIT, BIT_VALID;
   logic [7:0]  LO, HI;
   logic [3:0]  TRIM_Q;
   logic [13:0] CODE;

@@ -8,7 +8,7 @@ module cosim_tb;
   localparam int  FRAME  = 144;
 
   `include "controller_signals.svh"
-  logic [24:0] out_high;
+  logic [25:0] out_high;
   logic [31:0] out_low;
 
   eurza_controller reference (.*);
@@ -31,13 +31,13 @@ module cosim_tb;
 
   // Compare every field on both clock edges
   task automatic compare(input string where);
-    logic [56:0] out_vec = {out_high, out_low};
+    logic [57:0] out_vec = {out_high, out_low};
     checks++;
     if (out_vec[0] !== SAMPLE || out_vec[1] !== JOIN || out_vec[2] !== LOOP
         || out_vec[10:3] !== LO || out_vec[18:11] !== HI || out_vec[22:19] !== TRIM_Q
         || out_vec[36:23] !== CODE || out_vec[37] !== OVER || out_vec[42:38] !== COARSE
         || out_vec[53:43] !== FINE || out_vec[54] !== DONE || out_vec[55] !== BIT
-        || out_vec[56] !== BIT_VALID) begin
+        || out_vec[56] !== BIT_VALID || out_vec[57] !== SHORT) begin
       failures++;
       if (failures <= 20)
         $display("FAIL %s at %0t: out_vec %b", where, $time, out_vec);
@@ -48,11 +48,11 @@ module cosim_tb;
   always @(negedge CLK) #20 compare("after strobe");
 
   initial begin
-    $display("cosim_tb: comparing eurza_cosim with the controller over 3 frames");
+    $display("cosim_tb: comparing eurza_cosim with the controller over 4 frames");
     #10 RST_N = 1'b0;
     repeat (2) @(posedge CLK);
     #30 RST_N = 1'b1;
-    for (int frame = 0; frame < 3; frame++) begin
+    for (int frame = 0; frame < 4; frame++) begin
       TRIM = 4'(frame * 5 + 3);
       MODE = 2'(frame);
       repeat (FRAME) @(posedge CLK);

@@ -35,14 +35,14 @@ module reset_tb;
   endtask
 
   function automatic bit all_known;
-    return (^{SAMPLE, JOIN, LOOP, LO, HI, TRIM_Q, CODE, OVER, COARSE, FINE,
+    return (^{SAMPLE, JOIN, LOOP, LO, HI, TRIM_Q, SHORT, CODE, OVER, COARSE, FINE,
               DONE, BIT, BIT_VALID}) !== 1'bx;
   endfunction
 
   // Flag X or Z the moment any output moves after the first reset
   bit armed = 0;
 
-  always @(SAMPLE or JOIN or LOOP or LO or HI or TRIM_Q or CODE or OVER or COARSE or FINE
+  always @(SAMPLE or JOIN or LOOP or LO or HI or TRIM_Q or SHORT or CODE or OVER or COARSE or FINE
            or DONE or BIT or BIT_VALID)
     if (armed)
       check(all_known(), "unknown output");
@@ -55,6 +55,7 @@ module reset_tb;
     check(TRIM_Q == 4'd8, {what, ": TRIM_Q not mid code"});
     check(CODE == 0 && !OVER && COARSE == 0 && FINE == 0, {what, ": result not cleared"});
     check(!DONE && !BIT && !BIT_VALID, {what, ": DONE or BIT_VALID asserted"});
+    check(!SHORT, {what, ": SHORT asserted, so the pins are cut off"});
   endtask
 
   // Release, then expect cycle 0 on the third rising edge

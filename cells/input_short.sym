@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -90 80 90 {fill=false}
+B 5 -102.5 -72.5 -97.5 -67.5 {name=VDD dir=inout}
+L 4 -100 -70 -80 -70 {}
+T {VDD} -75 -76 0 0 0.15 0.15 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=VSS dir=inout}
+L 4 -100 -50 -80 -50 {}
+T {VSS} -75 -56 0 0 0.15 0.15 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=INP dir=inout}
+L 4 -100 -30 -80 -30 {}
+T {INP} -75 -36 0 0 0.15 0.15 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=INN dir=inout}
+L 4 -100 -10 -80 -10 {}
+T {INN} -75 -16 0 0 0.15 0.15 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=VCM dir=inout}
+L 4 -100 10 -80 10 {}
+T {VCM} -75 4 0 0 0.15 0.15 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=SHORT dir=in}
+L 4 -100 30 -80 30 {}
+T {SHORT} -75 24 0 0 0.15 0.15 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=OUTP dir=inout}
+L 4 -100 50 -80 50 {}
+T {OUTP} -75 44 0 0 0.15 0.15 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=OUTN dir=inout}
+L 4 -100 70 -80 70 {}
+T {OUTN} -75 64 0 0 0.15 0.15 {}
+T {@symname} 0 -120 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 95 0 0 0.2 0.2 {hcenter=true}

@@ -1,0 +1,106 @@
+"""Model figures: INL, noise and the trim pick."""
+
+import math
+
+FULL_SCALE_V = 1.8
+CODES_14 = 16384
+LSB12_V = FULL_SCALE_V / 4096
+CODE_V = FULL_SCALE_V / CODES_14
+MID_CODE = 8192
+TRIM_TARGET_FINE = 512
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def ideal_code(vin):
+    return MID_CODE + vin / FULL_SCALE_V * CODES_14
+
+
+def best_fit_line(x, y):
+    """Least-squares slope and intercept of y against x."""
+    count = len(x)
+    if count != len(y):
+        raise MeasureError("%d x values but %d y values" % (count, len(y)))
+    if count < 2:
+        raise MeasureError("a line needs two points, not %d" % count)
+    mean_x = sum(x) / count
+    mean_y = sum(y) / count
+    spread = sum((value - mean_x) ** 2 for value in x)
+    if spread == 0:
+        raise MeasureError("every x is the same")
+    slope = sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y)) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def inl_lsb12(vin, code):
+    """Each code's distance from the best-fit line through all codes, in 12-bit LSBs."""
+    slope, intercept = best_fit_line(vin, code)
+    codes_per_lsb12 = CODES_14 / 4096
+    return [(value - (intercept + slope * volts)) / codes_per_lsb12 for volts, value in zip(vin, code)]
+
+
+def peak(values):
+    if not values:
+        raise MeasureError("no values")
+    return max(abs(value) for value in values)
+
+
+def difference_peak(first, second):
+    if len(first) != len(second):
+        raise MeasureError("curves of %d and %d points" % (len(first), len(second)))
+    return peak([a - b for a, b in zip(first, second)])
+
+
+def smoothed_difference_peak(first, second, window):
+    """Peak of the moving average of first minus second over window points.
+
+    Mismatch moves each coarse level and so slides the fine quantization
+    pattern along the ramp. Averaging over a window much shorter than a coarse
+    step removes that code-to-code shift and keeps the level errors.
+    """
+    if len(first) != len(second):
+        raise MeasureError("curves of %d and %d points" % (len(first), len(second)))
+    if window < 1 or window > len(first):
+        raise MeasureError("a window of %d points over %d" % (window, len(first)))
+    difference = [a - b for a, b in zip(first, second)]
+    total = sum(difference[:window])
+    averages = [total / window]
+    for index in range(window, len(difference)):
+        total += difference[index] - difference[index - window]
+        averages.append(total / window)
+    return peak(averages)
+
+
+def rms_noise_v(codes):
+    """Standard deviation of repeated codes, in volts at the input."""
+    count = len(codes)
+    if count < 2:
+        raise MeasureError("noise needs at least two conversions, not %d" % count)
+    mean = sum(codes) / count
+    return math.sqrt(sum((code - mean) ** 2 for code in codes) / (count - 1)) * CODE_V
+
+
+def worst(figures):
+    """Largest figure of a dict and its key."""
+    if not figures:
+        raise MeasureError("no figures")
+    key = max(figures, key=lambda name: figures[name])
+    return key, figures[key]
+
+
+def pick_trim(fine_by_trim, target=TRIM_TARGET_FINE):
+    """TRIM whose mean result lies nearest the target; a tie goes to the lower code."""
+    if not fine_by_trim:
+        raise MeasureError("no trim results")
+    return min(sorted(fine_by_trim), key=lambda trim: abs(fine_by_trim[trim] - target))
+
+
+def residual_offset_v(offset_v, trim_step_v, trim):
+    """Threshold at node 3 left with this TRIM."""
+    return offset_v - (trim - 8) * trim_step_v
+
+
+def best_trim(offset_v, trim_step_v, codes=16):
+    return min(range(codes), key=lambda trim: abs(residual_offset_v(offset_v, trim_step_v, trim)))

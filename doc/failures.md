@@ -4,7 +4,9 @@ Each entry is a failure met while building Eurza, with its cause and the fix tha
 
 ## Controller and its simulation
 
-**57-bit output vector read back wrong.** A first deck showed DONE stuck at the value of TRIM_Q[3]. The d_cosim shim tests output bits with a shift on a 32-bit integer, so bits 32 to 56 read back bits 0 to 24. The wrapper now splits the outputs into out_high[24:0] and out_low[31:0], declared in that order so that the node list is unchanged, and `make rtl` stops if Verilator lists the ports in another order.
+**Array parameters in Icarus 13.** The generated weight package holds WEIGHT as an unpacked localparam array, which Icarus 13 rejects ("array parameters not supported"). The Makefile and `model/run.py` give Icarus a copy in which WEIGHT is a `const` package variable with the same values. Verilator and Yosys read the package as generated.
+
+**57-bit output vector read back wrong.** A first deck showed DONE stuck at the value of TRIM_Q[3]. The d_cosim shim tests output bits with a shift on a 32-bit integer, so bits 32 to 56 read back bits 0 to 24. The wrapper now splits the outputs (58 since SHORT was added) into out_high[25:0] and out_low[31:0], declared in that order so that the node list runs from the vector's MSB down, and `make rtl` stops if Verilator lists the ports in another order.
 
 **`ngspice vlnggen` wrote a library named `.so`.** The script takes the library name from an argument ending in `.v`, and the sources are `.sv`. The Makefile runs the same steps with Verilator directly.
 
@@ -80,3 +82,15 @@ Each entry is a failure met while building Eurza, with its cause and the fix tha
 **MIM top plate left open in stage 3.** With each stage drawn at its own size, LVS found an unconnected net at stage 3's MIM top plate, because the narrower quad made its low-row OUTP track end short of the top-plate riser. The script draws a second-metal stub from each top-plate via back to the stage's axis.
 
 **Riser clash with wider stages.** With six load segments the stages widened, and the INP riser of the first channel landed on the trim DAC's bias riser in third metal. That riser runs beside the bias diode, where there is no third metal.
+
+## Loop sizing and the decimator
+
+**First-cut loop failed INL on the model.** With C2 of 64 units and C3 of 16 with half of it on node 2, a ROM fitted over ±4 % of the Cr and C3 ratios left 1.015 LSB of fine INL at one corner of that spread, and 1.03 to 1.06 LSB with C1 mismatch at typical, over the 1 LSB row. A sweep on the model (`doc/loop_sizing.md`) found that a feedforward near a fifth of C3 gives the lowest error. C2 is 56 units and C3 24, with 5 of them on node 2, in the same 184 units a side.
+
+**ROM fitted on design estimates missed the extracted loop.** The first ROM was fitted on capacitances estimated from the drawn sizes. On the ratios that `bench/model.py` extracts from the circuit (Cr3/C3 0.0395 against the estimate's smaller loading of node 3), one mismatch sample at tt reached 0.988 LSB of INL. The ROM is now fitted on the extracted parameters of all five corners, each spread over ±4 % of Cr and C3 with its own C1 mismatch draws, and the same samples give 0.60 to 0.69 LSB.
+
+**Mismatch part larger than the whole INL.** The model first printed the mismatch part as the peak difference between the mismatched and the nominal ramp, which came out at 0.77 to 1.55 LSB, more than the INL itself. Mismatch moves each coarse level and so slides the fine quantization pattern along the ramp, and two shifted patterns differ by up to their own peak from code to code. The difference is now averaged over 64 ramp points (14 mV, a quarter of a coarse step) before its peak is taken, which keeps the level errors (0.12 to 0.18 LSB) and drops the code-to-code shift.
+
+## Controller flow
+
+**Larger floorplans routed slower.** With the weighted decimator the controller has about 1,650 cells. At 35 % utilization the stock flow took 12 min of CPU, most of it in detailed routing. A floorplan at 25 % utilization took 21 min, with the same number of routing iterations over longer nets.
