@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the plan went to reviewers who had no part in it and who had only the specification and the plan. DR1 to DR9 are failures they showed by working concrete cases through it, each with the fix that the plan took and the run that covers it now. DR10 to DR12 come from a second reading of the fixed plan and have not been simulated as cases of their own. DR13 to DR17 come from a reading of the first converter as built, and DR18 to DR22 are the repairs made with them. Where the covering part is not built yet, the case also stands in ``signoff/pending``.
+Before any design work the plan went to reviewers who had no part in it and who had only the specification and the plan. DR1 to DR9 are failures they showed by working concrete cases through it, each with the fix that the plan took and the run that covers it now. DR10 to DR12 come from a second reading of the fixed plan. DR13 to DR17 come from a reading of the first converter as built, and DR18 to DR22 are the repairs made with them. DR23 to DR27 come from a review of the resized loop and the fitted decimator by a reviewer who had no part in them. Where a case is still open, it also stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +20,13 @@ Before any design work the plan went to reviewers who had no part in it and who 
    * - DR2
      - Noise at ss, 100 C: kT/C of the whole floating network, two Cr openings a cycle and node-3 noise referred by C_total/C_sample gave 190 µV with 34 units, over the 150 µV row.
      - high
-     - C1 of 102 units, C2 64, C3 16, Cr2 and Cr3 one unit each, comparator noise at most 60 µV.
-     - The model's noise run is not built yet (``signoff/pending``: ``eurza:spec:noise``).
+     - C1 of 102 units, Cr2 and Cr3 one unit each, comparator noise at most 60 µV, decimator trained on noisy conversions. DR23 later moved C2 to 56 units and C3 to 24.
+     - The ``model`` bench at ss_100C_1v70 prints ``noise_uv`` from 200 seeded conversions at each of two inputs, with the network reset, the Cr openings and the comparator injected at their nodes with their ``.noise`` magnitudes and printed apart (row ``noise``, NOISE_FIGURE). The comparator alone is 61.8 µV at node 3, over the 60 µV budget (``signoff/pending``: ``comparator_noise``).
    * - DR3
      - INL: fine error and capacitor mismatch added as a peak over a sigma exceeded the 0.44 mV LSB, and the MIM corner moved the Cr ratios by 2 to 4 %.
      - high
-     - Every loop capacitor is drawn from the one 80 fF cell. The ROM is fitted over ±2 % of the ratios. Budgets are peaks.
-     - The model's INL ramp is not built yet (``eurza:spec:inl``).
+     - Every loop capacitor is drawn from the one 80 fF cell. The ROM is fitted on the loop parameters extracted at all five corners, each spread over ±4 % of the Cr and C3 ratios with its own C1 mismatch draws. Budgets are peaks.
+     - The ``model`` bench's INL ramp (8192 points over ±0.9 V) at all five corners with two mismatch samples each, printing the fine and mismatch parts apart (row ``inl``, INL_FIGURE). ``doc/loop_sizing.md`` records the ±4 % sweep of the sizes.
    * - DR4
      - (k-1)·512 + FINE spans -512 to 16895, so +0.9 V wrapped to 0 and k = 0 wrapped to near 16383.
      - high
@@ -36,7 +36,7 @@ Before any design work the plan went to reviewers who had no part in it and who 
      - Input-short mode had no bitstream, and 0 V sits on a coarse boundary, so the trim search had no stable target.
      - high
      - BIT and BIT_VALID in modes 00, 01 and 10, k = 16 in mode 01, MODE and TRIM latched at frame start.
-     - BIT and BIT_VALID exist in normal mode. Mode 01 is not built yet (``mode_input_short``).
+     - The logic bench checks 128 BIT_VALID pulses and COARSE = 16 in mode 01. ``make short`` converts in mode 01 on transistors at tt: SHORT_TRIM_FIGURE.
    * - DR6
      - The trim reach was short of four sigma, the step drifted with temperature, and code 8 was half a step off zero.
      - medium
@@ -61,7 +61,7 @@ Before any design work the plan went to reviewers who had no part in it and who 
      - In mode 01 the feedback toggles between levels 15 and 18, so a zero offset gives one third ones, not one half. A tester that aims at equal ones and zeros picks an end code, and a plain count is 1 to 3 mV off.
      - high
      - The tester weights the 128 BIT values with the published ROM weights and picks the TRIM whose result is nearest FINE = 512.
-     - Not built yet (``trim_search_rule``, ``mode_input_short``).
+     - ``model/run.py trim`` runs the search on the model with five known comparator offsets from -9.7 to +9.4 mV, and every pick is the best code (``doc/loop_sizing.md``). ``make short`` shows FINE rising with TRIM on transistors.
    * - DR11
      - The 15 ns decision row is judged on the schematic, so layout parasitics or an LVS failure would pass unseen.
      - high
@@ -71,7 +71,7 @@ Before any design work the plan went to reviewers who had no part in it and who 
      - The preamplifier's input adds 50 to 90 fF to C3 and the switches load Cr2, moving the charge-transfer ratios by more than the ROM's ±2 %, and no row sees the resulting INL. The built comparator loads each side of node 3 with about 0.21 pF, about 16 % of C3, so the case holds with more margin than it claimed.
      - high
      - Take the effective ratios from the loaded circuit at each corner, centre the ROM fit on them, and apply the mismatch to these ratios in the model's INL runs.
-     - Not built yet (``loaded_ratios``, ``rom_decimator``).
+     - ``bench/model.py`` measures every loop capacitance through the real switches, selectors and extracted comparator at the run's corner and sample: node 3 carries 0.27 pF a side besides C3 at tt, and the loaded Cr3/C3 is 0.0395 (tt) to 0.0401 (ss_100C_1v70). ``make rom`` fits the ROM on these at all five corners. The ROM first fitted on design estimates reached 0.988 LSB of INL on one mismatch sample of the extracted loop, and 0.69 LSB once refitted. DR24 is the part of the transfer that these AC capacitances leave out.
    * - DR13
      - CI budget: 18 conversions at 5 to 8 min, 150 trim searches at 16 to 24 s and the new benches, layout checks and model runs came to 173 to 259 CPU-minutes, over CI's 120-minute limit on a 2-core machine.
      - high
@@ -86,12 +86,12 @@ Before any design work the plan went to reviewers who had no part in it and who 
      - EN was fully off only 0.43 to 0.67 ns after the clock edge, while a flowed flip-flop at the fast corner can change LO and HI 0.3 to 0.6 ns after it.
      - medium
      - CLK now closes the selectors' enables directly. The phase bench prints the latest off time, and the flow must hold LO, HI, JOIN, SAMPLE and LOOP for at least that time plus margin.
-     - ``phase`` prints ``en_off_ns``, held by the row ``enable_off`` (at most 1 ns): 0.31 to 0.50 ns over the five corners in ``make test``. The flow's hold constraint is not built yet (``flow``).
+     - ``phase`` prints ``en_off_ns``, held by the row ``enable_off`` (at most 1 ns): 0.31 to 0.50 ns over the five corners in ``make test``. ``flow/constraint.sdc`` holds LO, HI, JOIN, SAMPLE, LOOP and SHORT for at least 1.0 ns after the edge, and the ``flow`` bench's hold slack covers it (FLOW_HOLD_FIGURE). The d_cosim delay of every transistor bench (1 ns) is below the routed controller's earliest selector output, which the flow script checks.
    * - DR16
      - In input-short mode a short that ties the selectors to VCM without cutting the pins off lets +0.87 V through 10 kΩ push 43.5 µA through a switch, 158 codes of false offset that the trim search would build in.
      - medium
-     - Series switches between the pins and the selectors, open in mode 01.
-     - Not built yet (``mode_input_short``).
+     - Series switches between the pins and the selectors (``cells/input_short.sch``), open in mode 01, and switches that tie the selector inputs to VCM.
+     - ``make short`` at TRIM 8 and tt: SHORT_PIN_FIGURE.
    * - DR17
      - The overdrive bench as first ordered judged ±1 mV at TRIM 0 and 15, where the threshold sits 7 to 12 mV from zero, so it could never read zero wrong decisions.
      - medium
@@ -122,3 +122,28 @@ Before any design work the plan went to reviewers who had no part in it and who 
      - medium
      - ``make crossed`` runs every block's short bench at fast transistors at 100 C and 1.7 V, slow transistors with low resistors and capacitors, and fast transistors with high resistors and capacitors. Slow transistors at -20 C and 1.7 V is a locked corner.
      - ``doc/crossed_corners.md`` gives each block's result at each crossing.
+   * - DR23
+     - The plan's loop (C2 64, C3 16 with 8 units on node 2) left 1.015 LSB of fine INL on the model at one corner of a ±4 % spread of the Cr and C3 ratios, and 1.03 to 1.06 LSB with C1 mismatch at tt.
+     - high
+     - A sweep of 22 candidates on the model chose C2 of 56 units and C3 of 24 with 5 on node 2, in the same 184 units a side. A feedforward near a fifth of C3 gives the lowest rms error.
+     - ``doc/loop_sizing.md`` and the ``inl`` row at all five corners.
+   * - DR24
+     - The model takes Cr2 from an AC capacitance. In a transient through the real P1 switch node 1 gives up 1.6 to 4.6 % more charge than that predicts at tt, ss and ff at 100 C, and 1.3 % less at ff at -20 C, while Cr2 keeps 1.2 to 1.6 % more swing than node 1. The INL is steep in this: Cr2 scaled by 1.046 at ff_100C_1v90 moves the fine INL from 0.50 to 0.77 LSB, and to 1.0 LSB with one mismatch draw. The tt agreement inputs barely see it (at most 2 codes).
+     - medium
+     - Not taken into the model. A second transient with a larger plate step gave gains of 0.997 to 1.064 with the corners' order reversed, so the effect is not a fixed gain that one number per corner can carry. Transistor conversions at -0.852 V and -0.8274 V, the inputs the model finds most sensitive, are compared with the model at three corners instead, and the case stays open (``signoff/pending``: ``switch_transfer``).
+     - SENSITIVE_FIGURE
+   * - DR25
+     - The noise row is held at ss, 100 C with the high MIM corner. With the low MIM corner at 100 C the model estimates more: 151 µV at ff_100C_1v90, and about 154 µV with the capacitances of ff_100C_1v90 and the comparator noise of ss_100C_1v70.
+     - medium
+     - None within the frame, because a larger Cr, which would lower the Cr noise, breaks the INL (DR23's sweep). The figures are recorded in the datasheet and in ``signoff/pending`` (``noise_other_corners``).
+     - ``model/run.py noise`` on the parameters extracted at each corner.
+   * - DR26
+     - The extracted trim step is 1.09 to 1.34 mV, so the upward reach is 7.7 to 9.4 mV against the plan's 10.5 mV. A sample with +9.4 mV of offset at ss, 100 C would keep 1.09 mV after the best code.
+     - low
+     - None. Such an offset is 4.7 of the 2 mV sigma of the plan, and the ``trim_range`` row, which holds the sigma under a quarter of the reach, is met at every corner.
+     - ``trim`` rows at all five corners.
+   * - DR27
+     - The sampling bench still counted 174 joined units to fixed potentials after the resize, which is 177 now, so its settled charge was off by a few µV.
+     - low
+     - Corrected to 177.
+     - ``sampling`` row ``sampling_settle`` at all five corners.

@@ -13,46 +13,17 @@ Eurza is a 14-bit passive zoom ADC on SKY130 for on-chip test of an optical-link
 
 ## Results
 
-Every figure below comes from `make test`, which runs `signoff run` on `signoff/eurza.toml` and `signoff/comparator.toml` in a clean clone. The comparator is simulated from its extracted layout (`parasitics = "c"`) in both configurations. The phase generator, segment selectors, switches and capacitor network are still schematics with estimated wire loads, so signoff marks the conversion and front-end rows "met on the schematic". Nothing comes from the model yet. The conversion rows are worst cases over the listed inputs and corners, and the trim rows over 30 fixed-seed mismatch samples at each of the five corners.
+Every figure below comes from `make test`, which runs `signoff run` on `signoff/eurza.toml` and `signoff/comparator.toml` in a clean clone. The comparator is simulated from its extracted layout (`parasitics = "c"`) in both configurations. The phase generator, input switches, segment selectors and capacitor network are still schematics with estimated wire loads, so signoff marks the conversion and front-end rows "met on the schematic". The model rows take their parameters from the same netlists at the same corner. The conversion rows are worst cases over the listed inputs and corners, the trim rows over 30 fixed-seed mismatch samples at each of the five corners, and the INL row over two mismatch samples at each corner.
 
-| row | figure | limit | view | status | margin |
-|---|---|---|---|---|---|
-| window_typical: input inside the chosen window, five inputs at tt | 1.005 coarse LSB at 0.4503 V | at least 0.25 | extracted comparator, schematic front end | met | 0.755 LSB |
-| error_typical: final code against ideal, five inputs at tt | 0.234 % of full scale at 0.4503 V | at most 0.5 % | extracted comparator, schematic front end | met | 0.266 % |
-| window_corners: 0.4503 V and 0.87 V at all five corners | 1.005 coarse LSB at tt, 0.4503 V | at least 0.25 | extracted comparator, schematic front end | met | 0.755 LSB |
-| error_corners: 0.4503 V and 0.87 V at all five corners | 0.234 % of full scale at tt, 0.4503 V | at most 0.5 % | extracted comparator, schematic front end | met | 0.266 % |
-| power at tt, supply, reference and input | 231 µW at 0.05 V (logic left out, since d_cosim draws nothing) | at most 400 µW | extracted comparator, schematic front end | met | 169 µW |
-| trimmed_offset, best code per sample | 0.69 mV at ff 100 C, sample 12 | at most 1 mV | extracted comparator | met | 0.31 mV |
-| trim_range, sigma of untrimmed offset over reach | 0.108 at ss -20 C | at most 0.25 | extracted comparator | met | 0.142 |
-| decision_time at 1 mV overdrive from the filter capacitor | 1.79 ns at ss 100 C, in both configurations | at most 15 ns | extracted comparator | met | 13.2 ns |
-| comparator DRC and LVS | no DRC error in either deck, LVS match | zero errors, a match | layout | met | |
-| noise at ss 100 C (model, from .noise) | not built | at most 150 µV rms | | open | |
-| noise_stretch (model) | not built | at most 80 µV rms | | stretch | |
-| inl at 12 bits (model) | not built | at most 1 LSB | | open | |
-| agreement of model and transistors at tt | not built | at most 0.05 % | | open | |
-| logic_failures and logic_checks | not built | 0 failures, at least 100 checks | | open | |
-| setup_slack, hold_slack, route_violations | not built | at least 0 ns, 0 violations | | open | |
+RESULTS_TABLE
 
-These rows are the project's own, held at all five corners by the block benches:
+The controller's Icarus benches (`make rtl-test`) and the logic bench check the frame timing, the SAR, the window, the four modes, a mode change and a reset in mid-frame, the ROM arithmetic and the saturation of CODE at both ends (design review DR4).
 
-| row | figure | limit | view | status |
-|---|---|---|---|---|
-| overdrive: wrong decisions with stage 3 driven into saturation and back | 0 at every corner | at most 0 | extracted comparator | met |
-| timeout_enable: time left before the rising edge once the 48-unit plate has settled, VALID held low | 3.52 ns at ss -20 C | at least 0 ns | schematic | met |
-| valid_enable: EN from the timeout minus EN from a decision 16 ns after the falling edge | 7.51 ns at ff -20 C | at least 5 ns | schematic | met |
-| enable_off: EN fully off after the rising clock edge | 0.50 ns at ss -20 C | at most 1 ns | schematic | met |
-| break_before_make: reference switches off before the input switch conducts | 0.59 ns at ff 100 C | at least 0 ns | schematic | met |
-| sampling_settle: 8 sampling cycles after a full-scale step through 10 kΩ | 53.6 µV at ss 100 C | at most 110 µV | schematic | met |
-
-The controller's own Icarus benches (`make rtl-test`) pass with 53,820 checks over 29 frames, 3,936 reset checks and 867 checks of the d_cosim bit order. They check the frame timing, the SAR, the window and the saturation of CODE at both ends (design review DR4).
-
-The block benches were also run outside CI at three crossed corners (fast transistors at 100 C and 1.7 V, slow transistors with low resistors and capacitors, fast transistors with high resistors and capacitors). The results are in `doc/crossed_corners.md`.
+The block benches were also run outside CI at three crossed corners (fast transistors at 100 C and 1.7 V, slow transistors with low resistors and capacitors, fast transistors with high resistors and capacitors), before the loop was resized and the input switches were added. The results are in `doc/crossed_corners.md`.
 
 ## Simulation time
 
-`make test` measures the first frame after reset, which samples for 12 cycles. One conversion, `signoff sim signoff/eurza.toml convert --corner tt_27C_1v80 --at vin=0.05`, takes 3 min 50 s of CPU on one core, and 3 min 56 s at ss_m20C_1v70, the slowest corner, each measured with no other simulation running. That is over the design review's 3-minute target (DR13), and stands in `signoff/pending`. A trim search takes 12.6 s of CPU a sample at tt and 13.6 s at ss_m20C_1v70 on the extracted comparator, over the 10 s target, and also stands in `signoff/pending`.
-
-The whole of `.ci/run` on a clean clone with an empty HOME, at commit bdc6f57, took 109 min 28 s of CPU (user time) and 14 min 46 s of wall time on 8 cores. It ended with SIGNOFF PASS on `signoff/comparator.toml` and SIGNOFF OPEN on `signoff/eurza.toml`, whose only failing items are the rows in `signoff/pending`. The trim search there found no code more than half a step off the ramp in any of its 150 samples.
+SIMULATION_TIME
 
 ## Feedback levels through the coarse array
 
@@ -72,7 +43,50 @@ In every cycle the comparator strobes on the falling clock edge. While CLK is lo
 
 At the start of sampling the selectors' reference switches follow RST, and the input switches follow SMP through a delay inverter, so every reference switch of a plate is off before its input switch conducts.
 
-The first-cut decimator counts the 128 decisions and adds a term for the last SAR trial: FINE is 9 times the count plus 128 for each coarse step that the last trial lies above k-1 (one or two). CODE is (k-1)·512 + FINE, computed signed and saturated to 0..16383, with OVER set when it saturated. The weighted 128-tap decimator comes with the real-number model.
+The decimator weights the 128 decisions with a ROM: FINE is the sum of the weights of the decisions that are 1, plus a base term for the last SAR trial (one or two coarse steps above k-1), in 1/64 of a 14-bit LSB and rounded. CODE is (k-1)·512 + FINE, computed signed and saturated to 0..16383, with OVER set when it saturated. The weights are in `rtl/eurza_weights.sv`, which `make rom` writes (see "Real-number model" below). The passive stages leak, so a plain count of ones would leave 1 to 3 mV of error across the window.
+
+## Tester modes
+
+MODE and TRIM are latched at the start of each frame.
+
+| MODE[1:0] | mode | behaviour |
+|---|---|---|
+| 00 | normal | full conversion; BIT and BIT_VALID carry the 128 decisions |
+| 01 | input short | the controller raises SHORT for the whole frame; series switches cut VINP and VINN off and C1 samples VCM on both sides; the SAR is skipped with k = 16 and the plates stay on level 17; decisions on BIT and BIT_VALID |
+| 10 | raw bitstream | a normal conversion with CODE, OVER, COARSE and FINE held, so a tester reads only BIT |
+| 11 | coarse only | SAR only, no fine cycles and no BIT_VALID; CODE = k·512 + 256 and FINE reads 768 |
+
+In input short the pins still carry live sense voltages, so the input switches are in series between the pins and the selectors and open in this mode (design review DR16). A shorted input sits at FINE = 512 with k = 16. To trim the comparator, the tester converts in MODE 01 at each TRIM code, weights the 128 BIT values with the ROM's weights exactly as the controller does, and picks the TRIM whose result is nearest FINE = 512 (DR10). A plain count of ones would not do, because the feedback toggles between levels 15 and 18.
+
+`make short` converts in MODE 01 on transistors at tt (extracted comparator, schematic front end): at TRIM 0, 8 and 15 with 0 V on the pins, and at TRIM 8 with +0.87 V and -0.87 V on the pins through 10 kΩ.
+
+SHORT_TABLE
+
+## Real-number model
+
+`model/eurza_model.sv` solves the charge equations of each side of the loop in every phase: top-plate sampling on C1's segments, the joined SAR, the handoff, and each fine cycle's two phases on C1, Cr2, C2, Cr3 and C3 with its feedforward units, with the feedback levels applied through C1's bottom plates while node 1 floats. The comparator is a threshold at node 3 with an offset and Gaussian noise. The model instantiates the controller RTL itself, so the model and the logic bench exercise the logic that ships.
+
+The `model` bench (`bench/model.py`) makes the model's parameters at the corner and mismatch sample of its run. It measures the loop capacitances through the real switches, selectors and extracted comparator by AC probe currents, the reset and Cr kT/C and the comparator's noise from `.noise`, and the comparator threshold at TRIM 7, 8 and 9 by bisection. It writes them to `params.txt` in the run folder and then runs the model:
+
+- a sampled run gives `inl_lsb12`, an 8192-point ramp over ±0.9 V against its best-fit line, with the fine part (the same corner without mismatch) and the mismatch part printed apart;
+- the run at ss_100C_1v70 gives `noise_uv`, the rms of 200 seeded conversions at each of 0.05 V and -0.3141 V, with the network reset, the Cr openings and the comparator printed apart; it is an estimate from `.noise`, because ngspice has no periodic noise analysis;
+- a run with an input converts it on transistors too, with the same netlist and corner, and prints `agreement_pct_fs`.
+
+MODEL_FIGURES
+
+The loop sizes were chosen on the model. The plan's C2 of 64 units and C3 of 16 with half of it on node 2 left 1.0 LSB of fine INL over a ±4 % spread of the Cr and C3 ratios, so C2 is 56 units and C3 24 with 5 of them on node 2, in the same 184 units a side. The sweep is in `doc/loop_sizing.md`. `make rom` extracts the loop parameters at the five corners with the same bench (`model/rom.toml`) and fits the 128 weights and the two base terms by least squares on noisy model conversions, each corner spread over ±4 % of Cr and C3 with its own C1 mismatch draws.
+
+## Controller flow
+
+`flow/flow.py` runs the controller with its ROM through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, and the `flow` bench in CI). The flow repairs timing at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, and `flow/timing.tcl` times the routed design at each of them on its own, with the routed parasitics.
+
+The phase generator closes the selectors' enables at most 0.5 ns after the rising clock edge (the `enable_off` row, 0.31 ns at the fast corners). `flow/constraint.sdc` therefore holds LO, HI, JOIN, SAMPLE, LOOP and SHORT for at least 1.0 ns after the edge with a minimum output delay, and the flow inserts hold buffers to meet it (DR15). The flow script checks that the d_cosim delay of the transistor benches (1 ns) is no longer than the routed controller's earliest selector output.
+
+FLOW_FIGURES
+
+## Datasheet
+
+`make datasheet` writes `doc/datasheet.md` and its plots from the last `signoff run` results in `build/signoff/`. `make test` runs it after signoff. It needs matplotlib, which `.ci/run` installs from the Python package index into `build/venv`, because the machine image has none.
 
 ## Comparator
 
@@ -98,11 +112,9 @@ Three resistor-loaded preamplifier stages on res_high_po drive a StrongARM latch
 | DONE | out | one-cycle pulse when CODE is new |
 | BIT, BIT_VALID | out | decisions of the fine cycles |
 
-Only the normal mode (MODE 00) is built so far. The other modes stand in `signoff/pending`.
-
 ## Using the repository
 
-You need the machine's EDA tools on PATH (ngspice 45 with XSPICE, KLU and d_cosim, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys), the sky130A PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run` prints a verdict as its last line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need the machine's EDA tools on PATH (ngspice 45 with XSPICE, KLU and d_cosim, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD), the sky130A PDK under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`), and `signoff`, the project's sign-off command. `signoff run` prints a verdict as its last line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -112,11 +124,17 @@ You need the machine's EDA tools on PATH (ngspice 45 with XSPICE, KLU and d_cosi
 | `make layout lvs drc` | draws the comparator in Magic, then runs signoff's LVS with extraction and its DRC on `signoff/comparator.toml` |
 | `make layout-png` | redraws `doc/comparator_layout.png` from the layout (needs the klayout Python module, as in `$PYTHON_EXE`) |
 | `make crossed` | runs the block benches, the trim search and two conversions at the crossed corners of `crossed/crossed.toml`, outside CI |
+| `make model` | runs the model bench at the corners and inputs of its rows: parameters from block simulations, the model's INL and noise, and the transistor conversions it is compared with |
+| `make rom` | extracts the loop parameters at the five corners and refits the decimator ROM in `rtl/eurza_weights.sv` |
+| `make model-sweep`, `make model-corners` | the loop sizing sweep of `doc/loop_sizing.md`, and the model at design-estimate corners, both outside CI |
+| `make short` | converts in MODE 01 on transistors at TRIM 0, 8 and 15 and with ±0.87 V on the pins, outside CI |
+| `make flow` | runs the controller through the OpenROAD flow and prints its slack, violations and power |
+| `make datasheet` | regenerates `doc/datasheet.md` and its plots from the last signoff run |
 | `make unit` | runs the measurement code's unit tests |
 | `make rtl-test` | runs the controller's self-checking Icarus benches |
 | `make test` | the test command: builds everything from source, runs both sets of tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-`.ci/run` checks the tools, installs any missing Debian package that the build uses, and runs `make test`.
+`.ci/run` checks the tools, installs any missing Debian package that the build uses and matplotlib, and runs `make test`.
 
 While you work on one block, run one bench at one corner, for example `signoff sim signoff/eurza.toml decide --corner tt_27C_1v80`.
 
@@ -124,12 +142,14 @@ While you work on one block, run one bench at one corner, for example `signoff s
 
 | folder | contents |
 |---|---|
-| `cells/` | xschem leaf cells: transmission_gate, segment_selector, capacitor_network, phase_generator, preamp_stage, trim_dac, strongarm_latch, bias |
+| `cells/` | xschem leaf cells: transmission_gate, input_short, segment_selector, capacitor_network, phase_generator, preamp_stage, trim_dac, strongarm_latch, bias |
 | `netlist/` | `comparator.spice` and `eurza.spice`, which join the leaf cells and the controller |
 | `layout/` | the comparator's Magic script and the script that draws its picture |
-| `rtl/` | the controller and its d_cosim wrapper |
-| `bench/` | ngspice decks and command benches: convert, decide, overdrive, trim, phase, sampling |
-| `signoff/` | the locked limits, the two configurations, and `pending`, the list of what is not met or not built yet |
+| `rtl/` | the controller, its generated weight ROM and its d_cosim wrapper |
+| `model/` | the real-number model, its runner, the ROM fit and the sizing sweep |
+| `flow/` | the OpenROAD flow script, its configuration, constraints and timing script |
+| `bench/` | ngspice decks and command benches: convert, decide, overdrive, trim, phase, sampling, short, model, logic |
+| `signoff/` | the locked limits, the two configurations, and `pending`, the list of what is not met yet |
 | `crossed/` | the configuration of the crossed corners, run by `make crossed` |
-| `tests/` | unit tests of the measurement code, RTL benches and the planted faults |
-| `doc/` | the design review table, the design failure notes, the crossed-corner results and the layout picture |
+| `tests/` | unit tests of the measurement code, RTL benches, the logic bench, test inputs and the planted faults |
+| `doc/` | the datasheet and its generator, the design review table, the design failure notes, the loop sizing sweep, the crossed-corner results and the layout picture |
