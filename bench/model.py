@@ -197,18 +197,22 @@ def probe_name(run, source):
     return "c_%s_%s" % (run, source)
 
 
+def deck_start(title, paths, vdd, vrefp, vrefn, vcm, input_v=0.0):
+    """Title, the kit and cells, and the supplies, references and input of a loop deck."""
+    return [title,
+            ".include %s" % paths["header"],
+            ".include %s" % paths["cells"],
+            "vdd vdd 0 %g" % vdd,
+            "v_vss vss 0 0",
+            "v_vrefp vrefp 0 %g" % vrefp,
+            "v_vrefn vrefn 0 %g" % vrefn,
+            "v_vcm vcm 0 %g" % vcm,
+            "v_vinp vinp 0 %g" % (vcm + input_v / 2),
+            "v_vinn vinn 0 %g" % (vcm - input_v / 2)]
+
+
 def capacitance_deck(paths, vdd, vrefp, vrefn, vcm, network, used):
-    lines = ["Eurza loop capacitances",
-             ".include %s" % paths["header"],
-             ".include %s" % paths["cells"],
-             "vdd vdd 0 %g" % vdd,
-             "v_vss vss 0 0",
-             "v_cap vss_cap 0 0",
-             "v_vrefp vrefp 0 %g" % vrefp,
-             "v_vrefn vrefn 0 %g" % vrefn,
-             "v_vcm vcm 0 %g" % vcm,
-             "v_vinp vinp 0 %g" % vcm,
-             "v_vinn vinn 0 %g" % vcm]
+    lines = deck_start("Eurza loop capacitances", paths, vdd, vrefp, vrefn, vcm) + ["v_cap vss_cap 0 0"]
     for segment in range(len(SEGMENT_UNITS)):
         lines.append("vrefp%d_src vrefp%d 0 dc %g ac 0" % (segment, segment, vrefp))
         lines.append("vrefn%d_src vrefn%d 0 dc %g ac 0" % (segment, segment, vrefn))
@@ -383,17 +387,8 @@ def sharing_nodes():
 
 
 def sharing_deck(paths, vdd, vrefp, vrefn, vcm, network, used):
-    lines = ["Eurza loop charge sharing",
-             ".include %s" % paths["header"],
-             ".include %s" % paths["cells"],
-             "vdd vdd 0 %g" % vdd,
-             "v_vss vss 0 0",
-             "v_vrefp vrefp 0 %g" % vrefp,
-             "v_vrefn vrefn 0 %g" % vrefn,
-             "v_vcm vcm 0 %g" % vcm,
-             "v_vinp vinp 0 %g" % (vcm + SHARING_INPUT_V / 2),
-             "v_vinn vinn 0 %g" % (vcm - SHARING_INPUT_V / 2),
-             "v_keep keep 0 %g" % vrefp]
+    lines = deck_start("Eurza loop charge sharing", paths, vdd, vrefp, vrefn, vcm, SHARING_INPUT_V)
+    lines.append("v_keep keep 0 %g" % vrefp)
     for node in TOP_NODES:
         lines.append("r_keep_%s %s keep %g" % (node, node, NOISE_KEEPER_OHM))
     lines += sharing_sources(used, vdd)
@@ -489,19 +484,10 @@ NOISE_RUNS = (
 
 
 def noise_deck(paths, vdd, vrefp, vrefn, vcm, network, used, values):
-    lines = ["Eurza loop noise",
-             ".include %s" % paths["header"],
-             ".include %s" % paths["cells"],
-             "vdd vdd 0 %g" % vdd,
-             "v_vss vss 0 0",
-             "v_vrefp vrefp 0 %g" % vrefp,
-             "v_vrefn vrefn 0 %g" % vrefn,
-             "v_vcm vcm 0 %g" % vcm,
-             "v_vinp vinp 0 %g" % vcm,
-             "v_vinn vinn 0 %g" % vcm,
-             "v_keep keep 0 %g" % vrefp,
-             "v_keep3p keep3p 0 dc %g ac 0" % vrefp,
-             "v_keep3n keep3n 0 dc %g ac 0" % vrefp]
+    lines = deck_start("Eurza loop noise", paths, vdd, vrefp, vrefn, vcm)
+    lines += ["v_keep keep 0 %g" % vrefp,
+              "v_keep3p keep3p 0 dc %g ac 0" % vrefp,
+              "v_keep3n keep3n 0 dc %g ac 0" % vrefp]
 
     # Hold the floating nodes at rest through noiseless keepers
     # With the joined network they make a pole near 10 Hz, far below every band.

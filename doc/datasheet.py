@@ -102,7 +102,7 @@ def margin(row, worst):
 def view_of(figure, netlist):
     """What a row's figure was simulated on."""
     bench = figure.split(".")[0]
-    views = {"model": "model", "logic": "RTL in Icarus", "flow": "routed controller",
+    views = {"model": "model", "logic": "RTL and model in Icarus", "flow": "routed controller",
              "convert": "extracted comparator, schematic front end", "trim": "extracted comparator",
              "decide": "extracted comparator", "overdrive": "extracted comparator"}
     if bench in views:
@@ -130,11 +130,12 @@ def worst_of(row, values):
     return max(numbers) if "max" in row else min(numbers)
 
 
-def source_commit():
+def source_commit(tree):
+    """Commit of the work tree that made the signoff results."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tree, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=tree,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "an unknown commit"
@@ -203,6 +204,17 @@ def model_tables(name):
     return tables
 
 
+def finish(plt, figure, axis, xlabel, ylabel, title, path, legend_size=7):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=8)
+    axis.legend(fontsize=legend_size)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 def plot_conversions(plt, points, run, path):
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for corner in CORNERS:
@@ -210,14 +222,8 @@ def plot_conversions(plt, points, run, path):
         axis.plot([point["vin"] for point in chosen], [point["error"] for point in chosen], "o", label=corner)
     axis.axhline(0.005 * CODES, color="grey", linestyle="--", linewidth=0.8)
     axis.axhline(-0.005 * CODES, color="grey", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("differential input (V)")
-    axis.set_ylabel("code error (14-bit codes)")
-    axis.set_title(f"Transistor conversions, limit ±0.5 % of full scale\n{run}", fontsize=8)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    finish(plt, figure, axis, "differential input (V)", "code error (14-bit codes)",
+           f"Transistor conversions, limit ±0.5 % of full scale\n{run}", path)
 
 
 def plot_inl(plt, tables, run, path):
@@ -227,14 +233,8 @@ def plot_inl(plt, tables, run, path):
                   linewidth=0.5, label=name)
     axis.axhline(1, color="grey", linestyle="--", linewidth=0.8)
     axis.axhline(-1, color="grey", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("differential input (V)")
-    axis.set_ylabel("INL (12-bit LSB)")
-    axis.set_title(f"Model INL with mismatched ratios, limit 1 LSB\n{run}", fontsize=8)
-    axis.legend(fontsize=5, ncol=2)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    finish(plt, figure, axis, "differential input (V)", "INL (12-bit LSB)",
+           f"Model INL with mismatched ratios, limit 1 LSB\n{run}", path, legend_size=5)
 
 
 def plot_noise(plt, tables, run, path):
@@ -247,14 +247,8 @@ def plot_noise(plt, tables, run, path):
             mean = sum(codes) / len(codes)
             axis.hist([code - mean for code in codes], bins=range(-12, 13), histtype="step",
                       label=f"{name}, {vin} V")
-    axis.set_xlabel("code minus its mean (14-bit codes, 110 µV each)")
-    axis.set_ylabel("conversions")
-    axis.set_title(f"Model noise, every source on (estimate from .noise)\n{run}", fontsize=8)
-    axis.legend(fontsize=6)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    finish(plt, figure, axis, "code minus its mean (14-bit codes, 110 µV each)", "conversions",
+           f"Model noise, every source on (estimate from .noise)\n{run}", path, legend_size=6)
 
 
 def plot_trim(plt, curves, run, path):
@@ -263,14 +257,8 @@ def plot_trim(plt, curves, run, path):
         for index, offsets in enumerate(curves.get(corner, [])):
             axis.plot(range(len(offsets)), offsets, linewidth=0.5, color=f"C{CORNERS.index(corner)}",
                       label=corner if index == 0 else None)
-    axis.set_xlabel("TRIM code")
-    axis.set_ylabel("comparator offset (mV)")
-    axis.set_title(f"Offset against trim code, 30 mismatch samples a corner\n{run}", fontsize=8)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    finish(plt, figure, axis, "TRIM code", "comparator offset (mV)",
+           f"Offset against trim code, 30 mismatch samples a corner\n{run}", path)
 
 
 def spread(values):
@@ -297,7 +285,7 @@ def main():
     comparator = json.loads((SIGNOFF / "comparator" / "report.json").read_text())
     values = read_values(SIGNOFF / "eurza" / "spec" / "values.csv")
     rows = read_rows(ROOT / "signoff" / "eurza.toml")
-    run = f"signoff run signoff/eurza.toml, {source_commit()}"
+    run = f"signoff run signoff/eurza.toml, {source_commit(SIGNOFF.parent.parent)}"
 
     # Gather the curves
     points = conversion_points()
@@ -348,6 +336,8 @@ def main():
         ("analog power, one frame", spread(power), "µW", "transistors, extracted comparator"),
         ("controller power", (None, controller["controller_power_uw"], None), "µW",
          "routed controller, tt Liberty, the flow's default activity"),
+        ("analog and controller power", (None, power.get("tt_27C_1v80", 0.0) + controller["controller_power_uw"], None),
+         "µW", "sum of the two rows above at tt"),
         ("input-referred noise", spread(per_corner("noise")), "µV rms", "model, estimate from .noise"),
         ("INL, 12-bit LSB", spread(per_corner("inl")), "LSB", "model, mismatched ratios"),
         ("code error", spread(error), "% of full scale", "transistors"),
@@ -365,11 +355,13 @@ def main():
         netlist = measured[0]["netlist"] if measured else ""
         status = next((item["status"] for item in report["checks"]["spec"]["items"] if item["name"] == row["name"]),
                       "not run")
+        if row.get("stretch") and figure is not None:
+            status = "pass" if margin(row, figure) >= 0 else "missed"
         table.append((row["name"], number(figure, 4), row.get("unit", ""), limit,
                       "" if figure is None else number(margin(row, figure), 3),
                       view_of(row["figure"], netlist),
                       ("met" if status == "pass" else "open, in signoff/pending" if row["name"] in pending else status)
-                      + (" (stretch)" if row.get("stretch") else "")))
+                      + (" (stretch, gates nothing)" if row.get("stretch") else "")))
 
     # Write the datasheet
     lines = [f"<!-- Generated by doc/datasheet.py from build/signoff after {run}; do not edit -->", "",

@@ -21,12 +21,12 @@ Before any design work the plan went to reviewers who had no part in it and who 
      - Noise at ss, 100 C: kT/C of the whole floating network, two Cr openings a cycle and node-3 noise referred by C_total/C_sample gave 190 µV with 34 units, over the 150 µV row.
      - high
      - C1 of 102 units, Cr2 and Cr3 one unit each, comparator noise at most 60 µV, decimator trained on noisy conversions. DR23 later moved C2 to 56 units and C3 to 24.
-     - The ``model`` bench at ss_100C_1v70 prints ``noise_uv`` from 200 seeded conversions at each of two inputs, with the network reset, the Cr openings and the comparator injected at their nodes with their ``.noise`` magnitudes and printed apart (row ``noise``, NOISE_FIGURE). The comparator alone is 61.8 µV at node 3, over the 60 µV budget (``signoff/pending``: ``comparator_noise``).
+     - The ``model`` bench at ss_100C_1v70 prints ``noise_uv`` from 200 seeded conversions at each of two inputs, with the network reset, the Cr openings and the comparator injected at their nodes with their ``.noise`` magnitudes and printed apart (row ``noise``, 138.9 µV in ``make test``, of which the reset alone gives 77.2 µV, the Cr openings 145.1 µV and the comparator 79.7 µV, each with the code's quantization spread). The comparator alone is 61.8 µV at node 3, over the 60 µV budget (``signoff/pending``: ``comparator_noise``).
    * - DR3
      - INL: fine error and capacitor mismatch added as a peak over a sigma exceeded the 0.44 mV LSB, and the MIM corner moved the Cr ratios by 2 to 4 %.
      - high
      - Every loop capacitor is drawn from the one 80 fF cell. The ROM is fitted on the loop parameters extracted at all five corners, each spread over ±4 % of the Cr and C3 ratios with its own C1 mismatch draws. Budgets are peaks.
-     - The ``model`` bench's INL ramp (8192 points over ±0.9 V) at all five corners with two mismatch samples each, printing the fine and mismatch parts apart (row ``inl``, INL_FIGURE). ``doc/loop_sizing.md`` records the ±4 % sweep of the sizes.
+     - The ``model`` bench's INL ramp (8192 points over ±0.9 V) at all five corners with two mismatch samples each, printing the fine and mismatch parts apart (row ``inl``, 0.60 to 0.69 LSB in ``make test``, fine part 0.41 to 0.61 LSB, mismatch part 0.10 to 0.19 LSB). ``doc/loop_sizing.md`` records the ±4 % sweep of the sizes.
    * - DR4
      - (k-1)·512 + FINE spans -512 to 16895, so +0.9 V wrapped to 0 and k = 0 wrapped to near 16383.
      - high
@@ -86,7 +86,7 @@ Before any design work the plan went to reviewers who had no part in it and who 
      - EN was fully off only 0.43 to 0.67 ns after the clock edge, while a flowed flip-flop at the fast corner can change LO and HI 0.3 to 0.6 ns after it.
      - medium
      - CLK now closes the selectors' enables directly. The phase bench prints the latest off time, and the flow must hold LO, HI, JOIN, SAMPLE and LOOP for at least that time plus margin.
-     - ``phase`` prints ``en_off_ns``, held by the row ``enable_off`` (at most 1 ns): 0.31 to 0.50 ns over the five corners in ``make test``. ``flow/constraint.sdc`` holds LO, HI, JOIN, SAMPLE, LOOP and SHORT for at least 1.0 ns after the edge, and the ``flow`` bench's hold slack covers it (FLOW_HOLD_FIGURE). The d_cosim delay of every transistor bench (1 ns) is below the routed controller's earliest selector output, which the flow script checks.
+     - ``phase`` prints ``en_off_ns``, held by the row ``enable_off`` (at most 1 ns): 0.31 to 0.50 ns over the five corners in ``make test``. ``flow/constraint.sdc`` holds LO, HI, JOIN, SAMPLE, LOOP and SHORT for at least 1.0 ns after the edge, and the ``flow`` bench's hold slack covers it (0.091 ns at ff_n40C_1v95 in ``make test``, with the earliest selector output 1.44 ns after the edge). The d_cosim delay of every transistor bench (1 ns) is below the routed controller's earliest selector output, which the flow script checks.
    * - DR16
      - In input-short mode a short that ties the selectors to VCM without cutting the pins off lets +0.87 V through 10 kΩ push 43.5 µA through a switch, 158 codes of false offset that the trim search would build in.
      - medium
@@ -131,11 +131,11 @@ Before any design work the plan went to reviewers who had no part in it and who 
      - The model takes Cr2 from an AC capacitance. In a transient through the real P1 switch node 1 gives up 1.6 to 4.6 % more charge than that predicts at tt, ss and ff at 100 C, and 1.3 % less at ff at -20 C, while Cr2 keeps 1.2 to 1.6 % more swing than node 1. The INL is steep in this: Cr2 scaled by 1.046 at ff_100C_1v90 moves the fine INL from 0.50 to 0.77 LSB, and to 1.0 LSB with one mismatch draw. The tt agreement inputs barely see it (at most 2 codes).
      - medium
      - Not taken into the model. A second transient with a larger plate step gave gains of 0.997 to 1.064 with the corners' order reversed, so the effect is not a fixed gain that one number per corner can carry. Transistor conversions at -0.852 V and -0.8274 V, the inputs the model finds most sensitive, are compared with the model at three corners instead, and the case stays open (``signoff/pending``: ``switch_transfer``).
-     - SENSITIVE_FIGURE
+     - The ``agreement`` row at tt (at most 2 codes in ``make test``), and conversions at -0.852 V and -0.8274 V at ff_100C_1v90, ff_m20C_1v90 and ss_100C_1v70 outside CI, whose transistor codes lie within 3 codes of the model and within 2 codes of ideal (README).
    * - DR25
      - The noise row is held at ss, 100 C with the high MIM corner. With the low MIM corner at 100 C the model estimates more: 151 µV at ff_100C_1v90, and about 154 µV with the capacitances of ff_100C_1v90 and the comparator noise of ss_100C_1v70.
      - medium
-     - None within the frame, because a larger Cr, which would lower the Cr noise, breaks the INL (DR23's sweep). The figures are recorded in the datasheet and in ``signoff/pending`` (``noise_other_corners``).
+     - None within the frame, because a larger Cr, which would lower the Cr noise, breaks the INL (DR23's sweep). The figures are recorded in the README, in ``doc/loop_sizing.md`` and in ``signoff/pending`` (``noise_other_corners``).
      - ``model/run.py noise`` on the parameters extracted at each corner.
    * - DR26
      - The extracted trim step is 1.09 to 1.34 mV, so the upward reach is 7.7 to 9.4 mV against the plan's 10.5 mV. A sample with +9.4 mV of offset at ss, 100 C would keep 1.09 mV after the best code.

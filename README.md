@@ -1,6 +1,6 @@
 # Eurza
 
-Eurza is a 14-bit passive zoom ADC on SKY130 for on-chip test of an optical-link transceiver. It converts laser-bias sense voltages, photodiode monitor levels and supply taps at 55 kS/s over a ±0.9 V differential range, and a production tester drives it through a test port. A 5-bit SAR on the coarse capacitor array C1 chooses a zoom window [k-1, k+2], and a second-order passive switched-capacitor incremental loop with no op-amp resolves the residue in 128 cycles. Each conversion is a 144-cycle frame of an 8 MHz clock.
+Eurza is a 14-bit passive zoom ADC on SKY130 for on-chip test of an optical-link transceiver. It converts laser-bias sense voltages, photodiode monitor levels and supply taps at 55 kS/s over a ±0.9 V differential range, and a production tester drives it through a test port. A 5-bit SAR on the coarse capacitor array C1 chooses a zoom window [k-1, k+2], and a second-order passive switched-capacitor incremental loop with no op-amp resolves the residue in 128 cycles, whose decisions a 128-tap weighted decimator turns into the fine result. Each conversion is a 144-cycle frame of an 8 MHz clock. The datasheet is `doc/datasheet.md`.
 
 ```
  VINP/VINN ─TG─┐                       ┌─ Cr2 ─┐           ┌─ Cr3 ─┐
@@ -15,7 +15,44 @@ Eurza is a 14-bit passive zoom ADC on SKY130 for on-chip test of an optical-link
 
 Every figure below comes from `make test`, which runs `signoff run` on `signoff/eurza.toml` and `signoff/comparator.toml` in a clean clone. The comparator is simulated from its extracted layout (`parasitics = "c"`) in both configurations. The phase generator, input switches, segment selectors and capacitor network are still schematics with estimated wire loads, so signoff marks the conversion and front-end rows "met on the schematic". The model rows take their parameters from the same netlists at the same corner. The conversion rows are worst cases over the listed inputs and corners, the trim rows over 30 fixed-seed mismatch samples at each of the five corners, and the INL row over two mismatch samples at each corner.
 
-RESULTS_TABLE
+| row | figure | limit | view | status | margin |
+|---|---|---|---|---|---|
+| window_typical: input inside the chosen window, five inputs at tt | 1.005 coarse LSB at 0.4503 V | at least 0.25 | extracted comparator, schematic front end | met | 0.755 LSB |
+| error_typical: final code against ideal, five inputs at tt | 0.0068 % of full scale (1.1 codes) at 0.05 V | at most 0.5 % | extracted comparator, schematic front end | met | 0.493 % |
+| window_corners: 0.4503 V and 0.87 V at all five corners | 1.005 coarse LSB, 0.4503 V at every corner | at least 0.25 | extracted comparator, schematic front end | met | 0.755 LSB |
+| error_corners: 0.4503 V and 0.87 V at all five corners | 0.0077 % of full scale (1.3 codes) at ff 100 C, 0.4503 V | at most 0.5 % | extracted comparator, schematic front end | met | 0.492 % |
+| power at tt, supply, reference and input | 230 µW at 0.05 V (the controller, in d_cosim, draws nothing here) | at most 400 µW | extracted comparator, schematic front end | met | 170 µW |
+| trimmed_offset, best code per sample | 0.69 mV at ff 100 C, sample 12 | at most 1 mV | extracted comparator | met | 0.31 mV |
+| trim_range, sigma of untrimmed offset over reach | 0.108 at ss -20 C | at most 0.25 | extracted comparator | met | 0.142 |
+| decision_time at 1 mV overdrive from the filter capacitor | 1.78 ns at ss 100 C, in both configurations | at most 15 ns | extracted comparator | met | 13.2 ns |
+| noise at ss 100 C, estimated from .noise | 138.9 µV rms | at most 150 µV rms | model | met | 11.1 µV |
+| noise_stretch | 138.9 µV rms | at most 80 µV rms | model | missed, stretch (gates nothing) | |
+| inl at 12 bits, two mismatch samples at each corner | 0.688 LSB at tt, sample 2 | at most 1 LSB | model | met | 0.312 LSB |
+| agreement of model and transistors at tt, five inputs | 0.0122 % of full scale (2 codes) at 0.4503 V | at most 0.05 % | model against extracted comparator, schematic front end | met | 0.038 % |
+| logic_failures and logic_checks | 0 failures in 9,868 checks | 0 failures, at least 100 checks | RTL and model in Icarus | met | |
+| setup_slack and hold_slack, slow and fast corners, 5 % derate | 19.93 ns and 0.091 ns | at least 0 ns | routed controller | met | |
+| route_violations: routing DRC, antennas, unrouted nets | 0 | 0 | routed controller | met | |
+| comparator DRC and LVS | no DRC error in either deck, LVS match | zero errors, a match | layout | met | |
+
+These rows are the project's own, held at all five corners by the block benches:
+
+| row | figure | limit | view | status |
+|---|---|---|---|---|
+| overdrive: wrong decisions with stage 3 driven into saturation and back | 0 at every corner | at most 0 | extracted comparator | met |
+| timeout_enable: time left before the rising edge once the 48-unit plate has settled, VALID held low | 3.52 ns at ss -20 C | at least 0 ns | schematic | met |
+| valid_enable: EN from the timeout minus EN from a decision 16 ns after the falling edge | 7.50 ns at ff -20 C | at least 5 ns | schematic | met |
+| enable_off: EN fully off after the rising clock edge | 0.50 ns at ss -20 C | at most 1 ns | schematic | met |
+| break_before_make: reference switches off before the input switch conducts | 0.59 ns at ff 100 C | at least 0 ns | schematic | met |
+| sampling_settle: 8 sampling cycles after a full-scale step through 10 kΩ | 53.4 µV at ss 100 C | at most 110 µV | schematic | met |
+
+signoff's faults check applies each planted fault to a copy of the project and reruns the row it names. Every fault was caught.
+
+| fault | slip | caught by |
+|---|---|---|
+| `enable_timeout_early` | the phase generator's timer resistor drawn at a tenth of its length | `valid_enable`, 0 ns at every corner |
+| `feedforward_to_ground` | the feedforward units of C3 labelled VSS in place of node 2 | `noise`, 358.6 µV rms on the model |
+| `fine_window_late` | the controller weighs the fine decisions from one cycle late | `logic_failures`, 15 |
+| `quad_drains_crossed` (layout) | a quarter of each preamplifier stage's input quad strapped to the wrong output track | LVS on `signoff/comparator.toml` |
 
 The controller's Icarus benches (`make rtl-test`) and the logic bench check the frame timing, the SAR, the window, the four modes, a mode change and a reset in mid-frame, the ROM arithmetic and the saturation of CODE at both ends (design review DR4).
 
@@ -23,7 +60,9 @@ The block benches were also run outside CI at three crossed corners (fast transi
 
 ## Simulation time
 
-SIMULATION_TIME
+`make test` measures the first frame after reset, which samples for 12 cycles. One conversion, `signoff sim signoff/eurza.toml convert --corner tt_27C_1v80 --at vin=0.05`, takes 5 min 7 s of CPU on one core with the input switches and the resized loop, measured with one or two other simulations running. Before those changes it took 3 min 50 s on a quiet machine. Either is over the design review's 3-minute target (DR13), which stands in `signoff/pending`. A trim search takes 12.6 s of CPU a sample at tt and 13.6 s at ss_m20C_1v70 on the extracted comparator, over the 10 s target, and also stands in `signoff/pending`. One run of the model bench without a transistor conversion takes about 40 s of CPU, most of it in its own block simulations and the model's Verilator build, and the controller's flow about 12 min.
+
+The whole of `.ci/run` on a clean clone with an empty HOME, at commit d6873fb, took 169 min 23 s of CPU (user time) and 28 min 55 s of wall time on 8 cores, under the design review's 180 CPU-minutes. It ended with SIGNOFF PASS on both `signoff/comparator.toml` and `signoff/eurza.toml`.
 
 ## Feedback levels through the coarse array
 
@@ -72,7 +111,31 @@ The `model` bench (`bench/model.py`) makes the model's parameters at the corner 
 - the run at ss_100C_1v70 gives `noise_uv`, the rms of 200 seeded conversions at each of 0.05 V and -0.3141 V, with the network reset, the Cr openings and the comparator printed apart; it is an estimate from `.noise`, because ngspice has no periodic noise analysis;
 - a run with an input converts it on transistors too, with the same netlist and corner, and prints `agreement_pct_fs`.
 
-MODEL_FIGURES
+In `make test` (commit d6873fb) the model bench printed these figures. The loaded ratios at tt are Cr2/C1 0.0106, Cr2/C2 0.0192 and Cr3/C3 0.0395, and each side of node 3 carries 0.27 pF besides C3, most of it the comparator's input. The poly resistors of the comparator make 4.3 % (tt) to 5.1 % (ss 100 C) of its output noise.
+
+| figure | tt_27C_1v80 | ss_100C_1v70 | ss_m20C_1v70 | ff_100C_1v90 | ff_m20C_1v90 |
+|---|---|---|---|---|---|
+| INL, samples 1 and 2 (LSB) | 0.676, 0.688 | 0.685, 0.666 | 0.666, 0.603 | 0.671, 0.617 | 0.647, 0.601 |
+| fine part (LSB) | 0.425, 0.537 | 0.570, 0.558 | 0.410, 0.527 | 0.580, 0.561 | 0.610, 0.539 |
+| mismatch part (LSB) | 0.178, 0.117 | 0.189, 0.118 | 0.188, 0.099 | 0.167, 0.119 | 0.193, 0.103 |
+
+At ss_100C_1v70 the noise is 138.9 µV rms. With one source at a time it is 77.2 µV from the network reset, 145.1 µV from the two Cr openings and 79.7 µV from the comparator (61.8 µV at node 3). Each part also carries the code's own quantization spread, so the parts do not add up to the total in quadrature. The model estimates 151 µV at ff_100C_1v90, where the low MIM corner meets 100 C, which the noise row does not cover (design review DR25, `signoff/pending`).
+
+| input (V) | transistor CODE | model CODE | ideal |
+|---|---|---|---|
+| -0.87 | 273 | 273 | 273.1 |
+| -0.3141 | 5333 | 5333 | 5333.0 |
+| 0.05 | 8646 | 8647 | 8647.1 |
+| 0.4503 | 12291 | 12289 | 12290.9 |
+| 0.87 | 16110 | 16110 | 16110.9 |
+
+The model takes Cr2 and Cr3 from AC capacitances, while a transient through the real P1 switch shows node 1 giving up a few per cent more charge at most corners, and the INL is steep in this (DR24). The inputs at which the model's codes move most for such a change, -0.852 V and -0.8274 V, were also converted on transistors at three corners with `signoff sim signoff/eurza.toml model --corner ff_100C_1v90,ff_m20C_1v90,ss_100C_1v70 --at vin=-0.852,-0.8274 --samples 0`, outside CI. The transistor codes lie within 3 codes of the model's and within 2 codes of ideal.
+
+| corner | -0.852 V, transistor / model | -0.8274 V, transistor / model |
+|---|---|---|
+| ff_100C_1v90 | 435 / 438 | 659 / 661 |
+| ff_m20C_1v90 | 436 / 437 | 659 / 662 |
+| ss_100C_1v70 | 436 / 438 | 662 / 661 |
 
 The loop sizes were chosen on the model. The plan's C2 of 64 units and C3 of 16 with half of it on node 2 left 1.0 LSB of fine INL over a ±4 % spread of the Cr and C3 ratios, so C2 is 56 units and C3 24 with 5 of them on node 2, in the same 184 units a side. The sweep is in `doc/loop_sizing.md`. `make rom` extracts the loop parameters at the five corners with the same bench (`model/rom.toml`) and fits the 128 weights and the two base terms by least squares on noisy model conversions, each corner spread over ±4 % of Cr and C3 with its own C1 mismatch draws.
 
@@ -82,7 +145,7 @@ The loop sizes were chosen on the model. The plan's C2 of 64 units and C3 of 16 
 
 The phase generator closes the selectors' enables at most 0.5 ns after the rising clock edge (the `enable_off` row, 0.31 ns at the fast corners). `flow/constraint.sdc` therefore holds LO, HI, JOIN, SAMPLE, LOOP and SHORT for at least 1.0 ns after the edge with a minimum output delay, and the flow inserts hold buffers to meet it (DR15). The flow script checks that the d_cosim delay of the transistor benches (1 ns) is no longer than the routed controller's earliest selector output.
 
-FLOW_FIGURES
+In `make test` (commit d6873fb) the routed controller had 19.93 ns of setup slack (ss_100C_1v60) and 0.091 ns of hold slack (ff_n40C_1v95), with no routing DRC violation, antenna violation or unrouted net. Its earliest selector control changes 1.44 ns after the clock edge at the fast corner. The controller draws 144 µW at tt_025C_1v80 by `report_power` with the flow's default switching activity, so the converter draws about 374 µW with the 230 µW of the analog side, under the 400 µW of the power row, which counts the analog side alone. The plan's 70 µW for the logic is exceeded (`signoff/pending`: `controller_power`).
 
 ## Datasheet
 

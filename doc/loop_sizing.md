@@ -58,56 +58,49 @@ Candidate 18 is drawn. A feedforward share near a fifth of C3 gives the lowest r
 
 ## ROM
 
-`make rom` refits the ROM for the drawn sizes with `model/fit_rom.py` and writes `rtl/eurza_weights.sv`. The fit takes 1500 noisy conversions at each of the 27 training points of the sweep (40,500 in all), with inputs drawn uniformly over ±0.9 V from fixed seeds. It solves for the 128 weights and the two base terms by least squares against the ideal fine result (ideal CODE minus (k-1)·512), then rounds them to 1/64 of a 14-bit LSB. The same command always writes the same file. You can train on extracted parameter files instead with `python3 model/fit_rom.py --params FILE ...`.
-
-The residual of the fit over the noisy training set is 1.42 codes rms.
+`make rom` refits the ROM for the drawn sizes. It first runs the model bench once at each of the five corners without mismatch (`signoff sim model/rom.toml ratios`), which extracts the loop parameters from the transistor netlists, then runs `model/fit_rom.py --spread 4` on the five parameter files. Each corner is spread over a 3 x 3 grid of ±4 % on Cr and C3, each point with its own C1 mismatch draw, and 1500 noisy conversions are taken at each of the 45 points, with inputs drawn uniformly over ±0.9 V from fixed seeds. The fit solves for the 128 weights and the two base terms by least squares against the ideal fine result (ideal CODE minus (k-1)·512), then rounds them to 1/64 of a 14-bit LSB. The residual over the noisy training set is 1.29 codes rms, and the same command always writes the same file. Without `--params`, `model/fit_rom.py` trains on the design estimates of the sweep instead.
 
 ## Model INL with the fitted ROM
 
-These figures come from `make model-corners` (`model/inl_corners.py`), which calls `model/run.py inl` for each corner estimate with C1 mismatch seeds 1 and 2 against the same corner without mismatch.
+These figures come from `signoff sim model/rom.toml ratios --samples 2` at the five corners, whose sampled runs extract the loop with the mismatch sample and run `model/run.py inl` against the same corner without mismatch. The fine part is the INL of that unmismatched ramp. The mismatch part is the peak of the difference between the two error curves averaged over 64 ramp points (14 mV), because mismatch moves each coarse level and so slides the fine quantization pattern from code to code.
 
-| corner | seed | INL (LSB) | fine part | difference from nominal |
-|---|---|---|---|---|
-| tt_27C_1v80 | 1 | 0.544 | 0.510 | 0.784 |
-| tt_27C_1v80 | 2 | 0.549 | 0.510 | 0.814 |
-| ss_100C_1v70 | 1 | 0.547 | 0.508 | 0.787 |
-| ss_100C_1v70 | 2 | 0.556 | 0.508 | 0.812 |
-| ss_m20C_1v70 | 1 | 0.547 | 0.508 | 0.787 |
-| ss_m20C_1v70 | 2 | 0.556 | 0.508 | 0.812 |
-| ff_100C_1v90 | 1 | 0.549 | 0.510 | 0.789 |
-| ff_100C_1v90 | 2 | 0.562 | 0.510 | 0.822 |
-| ff_m20C_1v90 | 1 | 0.549 | 0.510 | 0.789 |
-| ff_m20C_1v90 | 2 | 0.562 | 0.510 | 0.822 |
-
-Every corner estimate stays below 1 LSB, with at least 0.43 LSB of margin. The ss corners differ only in temperature, which the noiseless ramp does not see, so their rows are equal, and the same holds for the ff corners. The extracted parameters of each corner will move these figures.
-
-The same run gives the codes of the five transistor inputs at each corner estimate. Every code lands in the expected window and within 0.008 % of full scale of ideal, against the 0.5 % of the error rows.
-
-| input (V) | k | CODE at tt, ss | CODE at ff |
+| corner | INL, samples 1 and 2 (LSB) | fine part | mismatch part |
 |---|---|---|---|
-| -0.87 | 0 | 273 | 274 |
-| -0.3141 | 10 | 5333 | 5334 |
-| 0.05 | 16 | 8647 | 8648 |
-| 0.4503 | 24 | 12291 | 12292 |
-| 0.87 | 31 | 16111 | 16111 |
+| tt_27C_1v80 | 0.676, 0.688 | 0.425, 0.537 | 0.178, 0.117 |
+| ss_100C_1v70 | 0.685, 0.666 | 0.570, 0.558 | 0.189, 0.118 |
+| ss_m20C_1v70 | 0.666, 0.603 | 0.410, 0.527 | 0.188, 0.099 |
+| ff_100C_1v90 | 0.671, 0.617 | 0.580, 0.561 | 0.167, 0.119 |
+| ff_m20C_1v90 | 0.647, 0.601 | 0.610, 0.539 | 0.193, 0.103 |
+
+The model takes Cr2 and Cr3 from AC capacitances. A transient through the real P1 switch shows node 1 giving up a few per cent more charge than that at most corners, and the INL is steep in it: Cr2 scaled by 1.046 at ff_100C_1v90 moves the fine INL from 0.50 to 0.77 LSB. The README and the design review (DR24) give the transistor conversions that check it.
 
 ## Noise
 
-`model/run.py noise` at the ss, 100 C estimate gives 145.2 µV rms input-referred (the worst of the two inputs), against the 150 µV row and the 80 µV stretch target. With one source at a time it gives 87.0 µV from the network reset, 124.0 µV from the two Cr capacitors and 82.4 µV from the comparator. The figures are estimates from `.noise` values injected at each switching event and are measured as the spread of the output code, so each also carries the code's own 110 µV step.
+`model/run.py noise` on the parameters extracted at each corner, with the fitted ROM, gives these input-referred estimates (the worst of 0.05 V and -0.3141 V, 200 conversions each). Each part is run with that source alone and also carries the code's own quantization spread, so the parts do not add up in quadrature to the total.
+
+| corner | noise (µV rms) | reset | Cr openings | comparator |
+|---|---|---|---|---|
+| tt_27C_1v80 | 128.9 | 71.9 | 144.6 | 80.0 |
+| ss_100C_1v70 | 138.9 | 77.2 | 145.1 | 79.7 |
+| ss_m20C_1v70 | 114.9 | 56.6 | 131.0 | 75.9 |
+| ff_100C_1v90 | 151.4 | 86.4 | 144.5 | 84.3 |
+| ff_m20C_1v90 | 125.7 | 68.6 | 139.1 | 78.7 |
+
+The noise row is held at ss_100C_1v70. At ff_100C_1v90, where the low MIM corner meets 100 C, the estimate is just over 150 µV. A larger Cr would lower the Cr part but breaks the INL (candidates 5 to 7 of the sweep).
 
 ## Trim search in input short
 
-In MODE 01 the tester weights the 128 BIT values with the ROM and picks the TRIM whose result lies nearest FINE = 512. `model/run.py trim` shows this with five comparator offsets across the trim range, four conversions a code, noise on. At the tt and ss, 100 C estimates (1.25 mV a step) every pick is the best code.
+In MODE 01 the tester weights the 128 BIT values with the ROM and picks the TRIM whose result lies nearest FINE = 512. `model/run.py trim` shows this with five comparator offsets across the trim range, four conversions a code, noise on. On the parameters extracted at tt_27C_1v80 and at ss_100C_1v70 (a trim step of 1.19 mV) every pick is the best code, and both corners give the same table.
 
 | offset (mV) | chosen TRIM | residual (mV) | best TRIM | residual (mV) |
 |---|---|---|---|---|
-| -9.7 | 0 | 0.30 | 0 | 0.30 |
-| -5.2 | 4 | -0.20 | 4 | -0.20 |
+| -9.7 | 0 | -0.20 | 0 | -0.20 |
+| -5.2 | 4 | -0.45 | 4 | -0.45 |
 | 0.4 | 8 | 0.40 | 8 | 0.40 |
-| 3.1 | 10 | 0.60 | 10 | 0.60 |
-| 9.4 | 15 | 0.65 | 15 | 0.65 |
+| 3.1 | 11 | -0.46 | 11 | -0.46 |
+| 9.4 | 15 | 1.09 | 15 | 1.09 |
 
-The residual is the threshold at node 3 left with that code.
+The residual is the threshold at node 3 left with that code. An offset of +9.4 mV lies beyond the reach of code 15, which is why its residual exceeds half a step (design review DR26).
 
 ## Running the model
 
@@ -119,6 +112,6 @@ The residual is the threshold at node 3 left with that code.
 | `python3 model/run.py trim --params FILE --out DIR` | the MODE 01 trim search at five offsets, writes `trim.csv` |
 | `python3 model/design_params.py --out FILE [--mismatch-seed N] [--cap high]` | a design-estimate parameter file |
 
-Every command builds the model with Verilator into the folder given by `--build`, or into a temporary folder, and reuses a build there that is newer than its sources. Add `--simulator icarus` to run the same bench in Icarus, which gives identical codes. One `inl` call took 18.8 s of CPU with its build and one `noise` call 15.6 s. The model needs `+params=FILE` and stops if the file is missing a name, repeats one or holds a line that is not `name value`.
+Every command builds the model with Verilator into the folder given by `--build`, or into a temporary folder, and reuses a build there that is newer than its sources. The model bench builds into its own run folder, so every signoff run builds afresh. Add `--simulator icarus` to run the same bench in Icarus, which gives identical codes. One `inl` call took 18.8 s of CPU with its build and one `noise` call 15.6 s. The model needs `+params=FILE` and stops if the file is missing a name, repeats one or holds a line that is not `name value`.
 
 Because Icarus 13 rejects array parameters, the Icarus build reads a copy of the weight package in which WEIGHT is a `const` package variable with the same values.
