@@ -36,7 +36,7 @@ Before any design work the plan went to reviewers who had no part in it and who 
      - Input-short mode had no bitstream, and 0 V sits on a coarse boundary, so the trim search had no stable target.
      - high
      - BIT and BIT_VALID in modes 00, 01 and 10, k = 16 in mode 01, MODE and TRIM latched at frame start.
-     - The logic bench checks 128 BIT_VALID pulses and COARSE = 16 in mode 01. ``make short`` converts in mode 01 on transistors at tt: SHORT_TRIM_FIGURE.
+     - The logic bench checks 128 BIT_VALID pulses and COARSE = 16 in mode 01. ``make short`` converts in mode 01 on transistors at tt: FINE is 345, 511 and 658 at TRIM 0, 8 and 15, with COARSE = 16 and 24, 42 and 60 ones of 128.
    * - DR6
      - The trim reach was short of four sigma, the step drifted with temperature, and code 8 was half a step off zero.
      - medium
@@ -91,7 +91,7 @@ Before any design work the plan went to reviewers who had no part in it and who 
      - In input-short mode a short that ties the selectors to VCM without cutting the pins off lets +0.87 V through 10 kΩ push 43.5 µA through a switch, 158 codes of false offset that the trim search would build in.
      - medium
      - Series switches between the pins and the selectors (``cells/input_short.sch``), open in mode 01, and switches that tie the selector inputs to VCM.
-     - ``make short`` at TRIM 8 and tt: SHORT_PIN_FIGURE.
+     - ``make short`` at TRIM 8 and tt: FINE is 511 with 0 V, +0.87 V and -0.87 V on the pins through 10 kΩ, and the pins carry 7.1 to 7.3 nA on average while C1 samples VCM.
    * - DR17
      - The overdrive bench as first ordered judged ±1 mV at TRIM 0 and 15, where the threshold sits 7 to 12 mV from zero, so it could never read zero wrong decisions.
      - medium

@@ -99,7 +99,15 @@ In input short the pins still carry live sense voltages, so the input switches a
 
 `make short` converts in MODE 01 on transistors at tt (extracted comparator, schematic front end): at TRIM 0, 8 and 15 with 0 V on the pins, and at TRIM 8 with +0.87 V and -0.87 V on the pins through 10 kΩ.
 
-SHORT_TABLE
+| TRIM | pins | FINE | CODE | ones of 128 | mean pin current while sampling |
+|---|---|---|---|---|---|
+| 0 | 0 V | 345 | 8025 | 24 | 0.12 nA |
+| 8 | 0 V | 511 | 8191 | 42 | 0.12 nA |
+| 15 | 0 V | 658 | 8338 | 60 | 0.12 nA |
+| 8 | +0.87 V | 511 | 8191 | 42 | 7.1 nA |
+| 8 | -0.87 V | 511 | 8191 | 42 | 7.3 nA |
+
+FINE rises with TRIM (DR5) and does not move with the voltage on the pins (DR16). These runs were made with the ROM of commit d6873fb, outside CI, and took 19 min of CPU for the six conversions.
 
 ## Real-number model
 
@@ -143,7 +151,7 @@ The loop sizes were chosen on the model. The plan's C2 of 64 units and C3 of 16 
 
 `flow/flow.py` runs the controller with its ROM through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, and the `flow` bench in CI). The flow repairs timing at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, and `flow/timing.tcl` times the routed design at each of them on its own, with the routed parasitics.
 
-The phase generator closes the selectors' enables at most 0.5 ns after the rising clock edge (the `enable_off` row, 0.31 ns at the fast corners). `flow/constraint.sdc` therefore holds LO, HI, JOIN, SAMPLE, LOOP and SHORT for at least 1.0 ns after the edge with a minimum output delay, and the flow inserts hold buffers to meet it (DR15). The flow script checks that the d_cosim delay of the transistor benches (1 ns) is no longer than the routed controller's earliest selector output.
+The phase generator closes the selectors' enables 0.31 to 0.50 ns after the rising clock edge over the five corners (the `enable_off` row). `flow/constraint.sdc` therefore holds LO, HI, JOIN, SAMPLE, LOOP and SHORT for at least 1.0 ns after the edge with a minimum output delay, and the flow inserts hold buffers to meet it (DR15). The flow script checks that the d_cosim delay of the transistor benches (1 ns) is no longer than the routed controller's earliest selector output.
 
 In `make test` (commit d6873fb) the routed controller had 19.93 ns of setup slack (ss_100C_1v60) and 0.091 ns of hold slack (ff_n40C_1v95), with no routing DRC violation, antenna violation or unrouted net. Its earliest selector control changes 1.44 ns after the clock edge at the fast corner. The controller draws 144 µW at tt_025C_1v80 by `report_power` with the flow's default switching activity, so the converter draws about 374 µW with the 230 µW of the analog side, under the 400 µW of the power row, which counts the analog side alone. The plan's 70 µW for the logic is exceeded (`signoff/pending`: `controller_power`).
 
