@@ -94,3 +94,5 @@ Each entry is a failure met while building Eurza, with its cause and the fix tha
 ## Controller flow
 
 **Larger floorplans routed slower.** With the weighted decimator the controller has about 1,650 cells. At 35 % utilization the stock flow took 12 min of CPU, most of it in detailed routing. A floorplan at 25 % utilization took 21 min, with the same number of routing iterations over longer nets.
+
+**Switch transfer as a fixed gain.** A transient through the real P1 switch showed node 1 giving up 1.6 to 4.6 % more charge than Cr2's AC capacitance at most corners, and the model was given a gain for it, read from one plate step. One ROM then fitted the five corners with 3.4 codes of rms residual against 1.3, and the INL reached 2.9 LSB at ff, -20 C. The gain read from one step also carried the injection that mismatch leaves on one side, so two samples of one corner gave 0.983 and 1.039. Read from the difference of two step sizes, which removes that part, the gains came out at 0.997 to 1.064 with the corners' order reversed, so the effect is not a gain that one number per corner can carry. The model keeps the AC capacitances, and transistor conversions at the inputs where the model is most sensitive to Cr2 check it instead (design review DR24, `signoff/pending`: `switch_transfer`).
