@@ -135,7 +135,9 @@ def source_commit(tree):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tree, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=tree,
+        # The datasheet's own outputs, rewritten by every run, do not count
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                ":(exclude)doc/datasheet.md", ":(exclude)doc/datasheet_*.png"], cwd=tree,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "an unknown commit"
@@ -167,9 +169,8 @@ def conversion_points():
         vin = float(match.group(1))
         run = read_figures(folder / "run.log")
         post = read_figures(folder / "post.log")
-        for name in ("code",):
-            if name not in run:
-                raise ValueError(f"{folder}/run.log has no {name}")
+        if "code" not in run:
+            raise ValueError(f"{folder}/run.log has no code")
         if "power_uw" not in post:
             raise ValueError(f"{folder}/post.log has no power_uw")
         ideal = CODES / 2 + vin / FULL_SCALE * CODES

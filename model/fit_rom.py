@@ -22,43 +22,44 @@ CAP_CORNERS = (("typical", 27.0), ("high", 100.0), ("low", 100.0))
 DEFAULT_OUT = os.path.join(run.ROOT, "rtl", "eurza_weights.sv")
 
 
+def spread_grid(spread):
+    """Cr and C3 scale factors of a 3 x 3 grid, Cr in the outer loop."""
+    factors = (1 - spread, 1.0, 1 + spread)
+    return [(cr_scale, c3_scale) for cr_scale in factors for c3_scale in factors]
+
+
 def training_points(sizes, spread=SPREAD):
     """Design estimates over the MIM corners and a 3 x 3 grid of Cr and C3 spread."""
     points = []
     for cap, temperature in CAP_CORNERS:
-        for cr_scale in (1 - spread, 1.0, 1 + spread):
-            for c3_scale in (1 - spread, 1.0, 1 + spread):
-                index = len(points)
-                values = design_params.estimate(cap_corner=cap, temperature_c=temperature, cr_scale=cr_scale,
-                                                 c3_scale=c3_scale, mismatch_seed=100 + index,
-                                                 seed=500 + index, **sizes)
-                points.append(("%s %g C, Cr x%.2f, C3 x%.2f" % (cap, temperature, cr_scale, c3_scale), values))
+        for cr_scale, c3_scale in spread_grid(spread):
+            index = len(points)
+            values = design_params.estimate(cap_corner=cap, temperature_c=temperature, cr_scale=cr_scale,
+                                             c3_scale=c3_scale, mismatch_seed=100 + index,
+                                             seed=500 + index, **sizes)
+            points.append(("%s %g C, Cr x%.2f, C3 x%.2f" % (cap, temperature, cr_scale, c3_scale), values))
     return points
-
-
-SEGMENT_UNITS = (3, 6, 12, 24, 48, 3, 3, 3)
 
 
 def spread_points(centres, spread=SPREAD):
     """Each extracted corner over a 3 x 3 grid of Cr and C3 spread, with its own C1 mismatch draw."""
     points = []
     for label, centre in centres:
-        for cr_scale in (1 - spread, 1.0, 1 + spread):
-            for c3_scale in (1 - spread, 1.0, 1 + spread):
-                index = len(points)
-                draw = numpy.random.default_rng(100 + index)
-                values = dict(centre)
-                values["seed"] = 500 + index
-                for side in ("p", "n"):
-                    for name in ("cr2", "cr3"):
-                        values["%s_%s" % (name, side)] = centre["%s_%s" % (name, side)] * cr_scale
-                    for name in ("c3f", "c3g"):
-                        values["%s_%s" % (name, side)] = centre["%s_%s" % (name, side)] * c3_scale
-                    for segment, units in enumerate(SEGMENT_UNITS):
-                        name = "c1_%d_%s" % (segment, side)
-                        sigma = design_params.C1_UNIT_SIGMA / numpy.sqrt(units)
-                        values[name] = centre[name] * (1.0 + sigma * draw.standard_normal())
-                points.append(("%s, Cr x%.2f, C3 x%.2f" % (label, cr_scale, c3_scale), values))
+        for cr_scale, c3_scale in spread_grid(spread):
+            index = len(points)
+            draw = numpy.random.default_rng(100 + index)
+            values = dict(centre)
+            values["seed"] = 500 + index
+            for side in ("p", "n"):
+                for name in ("cr2", "cr3"):
+                    values["%s_%s" % (name, side)] = centre["%s_%s" % (name, side)] * cr_scale
+                for name in ("c3f", "c3g"):
+                    values["%s_%s" % (name, side)] = centre["%s_%s" % (name, side)] * c3_scale
+                for segment, units in enumerate(design_params.C1_SEGMENT_UNITS):
+                    name = "c1_%d_%s" % (segment, side)
+                    sigma = design_params.C1_UNIT_SIGMA / numpy.sqrt(units)
+                    values[name] = centre[name] * (1.0 + sigma * draw.standard_normal())
+            points.append(("%s, Cr x%.2f, C3 x%.2f" % (label, cr_scale, c3_scale), values))
     return points
 
 

@@ -34,6 +34,9 @@ class RunError(RuntimeError):
     pass
 
 
+ICARUS_WEIGHTS = "build/rtl/eurza_weights_icarus.sv"
+
+
 def say(message):
     print("model: " + message, file=sys.stderr, flush=True)
 
@@ -48,16 +51,17 @@ def check_build_folder(folder):
 
 
 def icarus_weights(folder):
-    """Copy of the weight package with WEIGHT as a const, because Icarus 13 rejects array parameters."""
-    source = os.path.join(ROOT, "rtl/eurza_weights.sv")
-    with open(source) as handle:
-        text = handle.read()
-    pattern = "localparam logic signed [WIDTH-1:0] WEIGHT [128]"
-    if text.count(pattern) != 1:
-        raise RunError("%s has no single WEIGHT [128] declaration" % source)
-    path = os.path.join(folder, "eurza_weights_icarus.sv")
-    with open(path, "w") as handle:
-        handle.write(text.replace(pattern, "const logic signed [WIDTH-1:0] WEIGHT [128]"))
+    """Have make write the Icarus copy of the weight package, so one rule makes it.
+
+    Icarus 13 rejects array parameters, so that copy declares WEIGHT as a const.
+    """
+    log_path = os.path.join(folder, "weights.log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["make", "-C", ROOT, "--no-print-directory", ICARUS_WEIGHTS],
+                                stdout=log, stderr=subprocess.STDOUT)
+    path = os.path.join(ROOT, ICARUS_WEIGHTS)
+    if result.returncode != 0 or not os.path.exists(path):
+        raise RunError("make could not write %s (see %s)" % (ICARUS_WEIGHTS, log_path))
     return path
 
 
