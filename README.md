@@ -62,7 +62,7 @@ The block benches were also run outside CI at three crossed corners (fast transi
 
 `make test` measures the first frame after reset, which samples for 12 cycles. One conversion, `signoff sim signoff/eurza.toml convert --corner tt_27C_1v80 --at vin=0.05`, takes 5 min 7 s of CPU on one core with the input switches and the resized loop, measured with one or two other simulations running. Before those changes it took 3 min 50 s on a quiet machine. Either is over the design review's 3-minute target (DR13), which stands in `signoff/pending`. A trim search takes 12.6 s of CPU a sample at tt and 13.6 s at ss_m20C_1v70 on the extracted comparator, over the 10 s target, and also stands in `signoff/pending`. One run of the model bench without a transistor conversion takes about 40 s of CPU, most of it in its own block simulations and the model's Verilator build, and the controller's flow about 12 min.
 
-The whole of `.ci/run` on a clean clone with an empty HOME, at commit ab505ff, took 156 min 45 s of CPU (user time) and 28 min 2 s of wall time on 8 cores, under the design review's 180 CPU-minutes. An earlier run at d6873fb, with the same figures, took 169 min 23 s and 28 min 55 s. It ended with SIGNOFF PASS on both `signoff/comparator.toml` and `signoff/eurza.toml`.
+The whole of `.ci/run` on a clean clone with an empty HOME, at commit bca866a, took 167 min 13 s of CPU (user time) and 28 min 38 s of wall time on 8 cores, under the design review's 180 CPU-minutes. Earlier runs at d6873fb and ab505ff, with the same figures, took 169 min 23 s and 156 min 45 s of CPU. It ended with SIGNOFF PASS on both `signoff/comparator.toml` and `signoff/eurza.toml`.
 
 ## Feedback levels through the coarse array
 
@@ -119,7 +119,7 @@ The `model` bench (`bench/model.py`) makes the model's parameters at the corner 
 - the run at ss_100C_1v70 gives `noise_uv`, the rms of 200 seeded conversions at each of 0.05 V and -0.3141 V, with the network reset, the Cr openings and the comparator printed apart; it is an estimate from `.noise`, because ngspice has no periodic noise analysis;
 - a run with an input converts it on transistors too, with the same netlist and corner, and prints `agreement_pct_fs`.
 
-In `make test` (commit ab505ff) the model bench printed these figures. The loaded ratios at tt are Cr2/C1 0.0106, Cr2/C2 0.0192 and Cr3/C3 0.0395, and each side of node 3 carries 0.27 pF besides C3, most of it the comparator's input. The poly resistors of the comparator make 4.3 % (tt) to 5.1 % (ss 100 C) of its output noise.
+In `make test` (commit bca866a) the model bench printed these figures. The loaded ratios at tt are Cr2/C1 0.0106, Cr2/C2 0.0192 and Cr3/C3 0.0395, and each side of node 3 carries 0.27 pF besides C3, most of it the comparator's input. The poly resistors of the comparator make 4.3 % (tt) to 5.1 % (ss 100 C) of its output noise.
 
 | figure | tt_27C_1v80 | ss_100C_1v70 | ss_m20C_1v70 | ff_100C_1v90 | ff_m20C_1v90 |
 |---|---|---|---|---|---|
@@ -153,7 +153,7 @@ The loop sizes were chosen on the model. The plan's C2 of 64 units and C3 of 16 
 
 The phase generator closes the selectors' enables 0.31 to 0.50 ns after the rising clock edge over the five corners (the `enable_off` row). `flow/constraint.sdc` therefore holds LO, HI, JOIN, SAMPLE, LOOP and SHORT for at least 1.0 ns after the edge with a minimum output delay, and the flow inserts hold buffers to meet it (DR15). The flow script checks that the d_cosim delay of the transistor benches (1 ns) is no longer than the routed controller's earliest selector output.
 
-In `make test` (commit ab505ff) the routed controller had 19.93 ns of setup slack (ss_100C_1v60) and 0.091 ns of hold slack (ff_n40C_1v95), with no routing DRC violation, antenna violation or unrouted net. Its earliest selector control changes 1.44 ns after the clock edge at the fast corner. The controller draws 144 µW at tt_025C_1v80 by `report_power` with the flow's default switching activity, so the converter draws about 374 µW with the 230 µW of the analog side, under the 400 µW of the power row, which counts the analog side alone. The plan's 70 µW for the logic is exceeded (`signoff/pending`: `controller_power`).
+In `make test` (commit bca866a) the routed controller had 19.93 ns of setup slack (ss_100C_1v60) and 0.091 ns of hold slack (ff_n40C_1v95), with no routing DRC violation, antenna violation or unrouted net. Its earliest selector control changes 1.44 ns after the clock edge at the fast corner. The controller draws 144 µW at tt_025C_1v80 by `report_power` with the flow's default switching activity, so the converter draws about 374 µW with the 230 µW of the analog side, under the 400 µW of the power row, which counts the analog side alone. The plan's 70 µW for the logic is exceeded (`signoff/pending`: `controller_power`).
 
 ## Datasheet
 
