@@ -71,10 +71,10 @@ xcap n1p n1n n2p n2n n3p n3n r2p r2n r3p r3n b0p b1p b2p b3p b4p b5p b6p b7p
 + b0n b1n b2n b3n b4n b5n b6n b7n 0 capacitor_network
 xrstp n1p vrefp rst rstb vdd 0 transmission_gate WN=1 WP=8
 xrstn n1n vrefp rst rstb vdd 0 transmission_gate WN=1 WP=8
-xj12p n1p n2p jn jnb vdd 0 transmission_gate WN=1 WP=4
-xj12n n1n n2n jn jnb vdd 0 transmission_gate WN=1 WP=4
-xj23p n2p n3p jn jnb vdd 0 transmission_gate WN=1 WP=4
-xj23n n2n n3n jn jnb vdd 0 transmission_gate WN=1 WP=4
+xrst2p n2p vrefp rst rstb vdd 0 transmission_gate WN=1 WP=4
+xrst2n n2n vrefp rst rstb vdd 0 transmission_gate WN=1 WP=4
+xj13p n1p n3p jn jnb vdd 0 transmission_gate WN=1 WP=4
+xj13n n1n n3n jn jnb vdd 0 transmission_gate WN=1 WP=4
 xr2ap r2p n1p p1 p1b vdd 0 transmission_gate WN=0.42 WP=1
 xr2an r2n n1n p1 p1b vdd 0 transmission_gate WN=0.42 WP=1
 xr2bp r2p n2p p2 p2b vdd 0 transmission_gate WN=0.42 WP=1

@@ -65,10 +65,10 @@ xcap n1p n1n n2p n2n n3p n3n r2p r2n r3p r3n b0p b1p b2p b3p b4p b5p b6p b7p
 + b0n b1n b2n b3n b4n b5n b6n b7n 0 capacitor_network
 xrstp n1p vrefp rst rstb vdd 0 transmission_gate WN=1 WP=8
 xrstn n1n vrefp rst rstb vdd 0 transmission_gate WN=1 WP=8
-xj12p n1p n2p jn jnb vdd 0 transmission_gate WN=1 WP=4
-xj12n n1n n2n jn jnb vdd 0 transmission_gate WN=1 WP=4
-xj23p n2p n3p jn jnb vdd 0 transmission_gate WN=1 WP=4
-xj23n n2n n3n jn jnb vdd 0 transmission_gate WN=1 WP=4
+xrst2p n2p vrefp rst rstb vdd 0 transmission_gate WN=1 WP=4
+xrst2n n2n vrefp rst rstb vdd 0 transmission_gate WN=1 WP=4
+xj13p n1p n3p jn jnb vdd 0 transmission_gate WN=1 WP=4
+xj13n n1n n3n jn jnb vdd 0 transmission_gate WN=1 WP=4
 xr2ap r2p n1p p1 p1b vdd 0 transmission_gate WN=0.42 WP=1
 xr2an r2n n1n p1 p1b vdd 0 transmission_gate WN=0.42 WP=1
 xr2bp r2p n2p p2 p2b vdd 0 transmission_gate WN=0.42 WP=1
@@ -241,9 +241,9 @@ end
 * Sampled charge as the controller ends sampling at edge 8
 * The charge is read from the plate and top-plate levels where SAMPLE starts to fall, before
 * the reset and input switches open, so their charge injection is left out and the figure
-* is the settling alone. The joined nodes hold 177 units to fixed potentials (C1, C2 and
-* the 19 grounded units of C3; Cr2, Cr3 and the 5 feedforward units of C3 lie between
-* joined nodes) and 96 units of C1 sample the input.
+* is the settling alone. Nodes 1 and 3, joined, hold 138 units to fixed potentials (C1,
+* the 29 grounded units of C3, and its 7 feedforward units to node 2, which its own reset
+* holds at VREFP) and 96 units of C1 sample the input.
 let vhigh = vsup - vlow
 let tlimit = te8 + 5n
 meas tran tend when v(sample)=$&vhigh fall=1 from=$&te8 to=$&tlimit
@@ -278,7 +278,7 @@ meas tran vtp find v(n1p) at=$&tend
 meas tran vtn find v(n1n) at=$&tend
 meas tran vsp find v(vinp_src) at=$&tend
 meas tran vsn find v(vinn_src) at=$&tend
-let sampled = (plates - 177*(vtp - vtn))/96
+let sampled = (plates - 138*(vtp - vtn))/96
 let levels_ok = (read eq 8) and (vtp gt 0) and (vtn gt 0) and (vsp gt 0) and (vsn gt 0)
 if levels_ok and (te8 gt te0) and (tend gt te8) and (rst_at gt vhigh) and (smp_at gt vhigh)
   let settle_error_uv = abs(sampled - (vsp - vsn))*1e6

@@ -64,26 +64,26 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 120 0 0 {name=C1P7[2:0] model=cap_mim_m3_
 C {devices/lab_pin.sym} 2580 90 0 0 {name=l15 lab=N1P}
 C {devices/lab_pin.sym} 2580 150 0 0 {name=l16 lab=B7P}
 T {C1 segment 7, 3 units, each its own mismatch} 2520 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 380 0 0 {name=C2P[55:0] model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 380 0 0 {name=C2P[39:0] model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 350 0 0 {name=l17 lab=N2P}
 C {devices/lab_pin.sym} 200 410 0 0 {name=l18 lab=VSS}
-T {C2, 56 units} 140 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 380 0 0 {name=C3FP[4:0] model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
+T {C2, 40 units} 140 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 380 0 0 {name=C3FP[6:0] model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 540 350 0 0 {name=l19 lab=N3P}
 C {devices/lab_pin.sym} 540 410 0 0 {name=l20 lab=N2P}
-T {C3, 5 of its 24 units on node 2 for feedforward} 480 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 380 0 0 {name=C3GP[18:0] model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
+T {C3, 7 of its 36 units on node 2 for feedforward} 480 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 380 0 0 {name=C3GP[28:0] model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 880 350 0 0 {name=l21 lab=N3P}
 C {devices/lab_pin.sym} 880 410 0 0 {name=l22 lab=VSS}
-T {C3, 19 units to ground} 820 430 0 0 0.15 0.15 {}
+T {C3, 29 units to ground} 820 430 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 380 0 0 {name=CR2P model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 350 0 0 {name=l23 lab=R2P}
 C {devices/lab_pin.sym} 1220 410 0 0 {name=l24 lab=VSS}
 T {Cr2, one unit} 1160 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 380 0 0 {name=CR3P model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 380 0 0 {name=CR3P[1:0] model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 350 0 0 {name=l25 lab=R3P}
 C {devices/lab_pin.sym} 1560 410 0 0 {name=l26 lab=VSS}
-T {Cr3, one unit} 1500 430 0 0 0.15 0.15 {}
+T {Cr3, two units} 1500 430 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1900 380 0 0 {name=CB0P m=1 value=4.8f}
 C {devices/lab_pin.sym} 1900 350 0 0 {name=l27 lab=B0P}
 C {devices/lab_pin.sym} 1900 410 0 0 {name=l28 lab=VSS}
@@ -116,10 +116,10 @@ C {devices/capa.sym} 1560 640 0 0 {name=CB7P m=1 value=4.8f}
 C {devices/lab_pin.sym} 1560 610 0 0 {name=l41 lab=B7P}
 C {devices/lab_pin.sym} 1560 670 0 0 {name=l42 lab=VSS}
 T {metal3 bottom plates of 3 units to substrate} 1500 690 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1900 640 0 0 {name=CBFP m=1 value=8f}
+C {devices/capa.sym} 1900 640 0 0 {name=CBFP m=1 value=11.2f}
 C {devices/lab_pin.sym} 1900 610 0 0 {name=l43 lab=N2P}
 C {devices/lab_pin.sym} 1900 670 0 0 {name=l44 lab=VSS}
-T {metal3 bottom plates of the 5 feedforward units of C3} 1840 690 0 0 0.15 0.15 {}
+T {metal3 bottom plates of the 7 feedforward units of C3} 1840 690 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 640 0 0 {name=C1N0[2:0] model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 610 0 0 {name=l45 lab=N1N}
 C {devices/lab_pin.sym} 2240 670 0 0 {name=l46 lab=B0N}
@@ -152,26 +152,26 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 900 0 0 {name=C1N7[2:0] model=cap_mim_m3_
 C {devices/lab_pin.sym} 1900 870 0 0 {name=l59 lab=N1N}
 C {devices/lab_pin.sym} 1900 930 0 0 {name=l60 lab=B7N}
 T {C1 segment 7, 3 units, each its own mismatch} 1840 950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 900 0 0 {name=C2N[55:0] model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 900 0 0 {name=C2N[39:0] model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 870 0 0 {name=l61 lab=N2N}
 C {devices/lab_pin.sym} 2240 930 0 0 {name=l62 lab=VSS}
-T {C2, 56 units} 2180 950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 900 0 0 {name=C3FN[4:0] model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
+T {C2, 40 units} 2180 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 900 0 0 {name=C3FN[6:0] model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 870 0 0 {name=l63 lab=N3N}
 C {devices/lab_pin.sym} 2580 930 0 0 {name=l64 lab=N2N}
-T {C3, 5 of its 24 units on node 2 for feedforward} 2520 950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1160 0 0 {name=C3GN[18:0] model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
+T {C3, 7 of its 36 units on node 2 for feedforward} 2520 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1160 0 0 {name=C3GN[28:0] model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1130 0 0 {name=l65 lab=N3N}
 C {devices/lab_pin.sym} 200 1190 0 0 {name=l66 lab=VSS}
-T {C3, 19 units to ground} 140 1210 0 0 0.15 0.15 {}
+T {C3, 29 units to ground} 140 1210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 1160 0 0 {name=CR2N model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1130 0 0 {name=l67 lab=R2N}
 C {devices/lab_pin.sym} 540 1190 0 0 {name=l68 lab=VSS}
 T {Cr2, one unit} 480 1210 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 1160 0 0 {name=CR3N model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 1160 0 0 {name=CR3N[1:0] model=cap_mim_m3_1 W=6.175 L=6.175 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 880 1130 0 0 {name=l69 lab=R3N}
 C {devices/lab_pin.sym} 880 1190 0 0 {name=l70 lab=VSS}
-T {Cr3, one unit} 820 1210 0 0 0.15 0.15 {}
+T {Cr3, two units} 820 1210 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1220 1160 0 0 {name=CB0N m=1 value=4.8f}
 C {devices/lab_pin.sym} 1220 1130 0 0 {name=l71 lab=B0N}
 C {devices/lab_pin.sym} 1220 1190 0 0 {name=l72 lab=VSS}
@@ -204,8 +204,8 @@ C {devices/capa.sym} 880 1420 0 0 {name=CB7N m=1 value=4.8f}
 C {devices/lab_pin.sym} 880 1390 0 0 {name=l85 lab=B7N}
 C {devices/lab_pin.sym} 880 1450 0 0 {name=l86 lab=VSS}
 T {metal3 bottom plates of 3 units to substrate} 820 1470 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1220 1420 0 0 {name=CBFN m=1 value=8f}
+C {devices/capa.sym} 1220 1420 0 0 {name=CBFN m=1 value=11.2f}
 C {devices/lab_pin.sym} 1220 1390 0 0 {name=l87 lab=N2N}
 C {devices/lab_pin.sym} 1220 1450 0 0 {name=l88 lab=VSS}
-T {metal3 bottom plates of the 5 feedforward units of C3} 1160 1470 0 0 0.15 0.15 {}
+T {metal3 bottom plates of the 7 feedforward units of C3} 1160 1470 0 0 0.15 0.15 {}
 T {Each bottom plate is a 6.455 um metal3 square, the capm plate plus its 0.14 um enclosure. With the PDK Magic extraction figures for metal3 to substrate (12.37 aF/um2, 40.99 aF/um) that is 0.52 fF of area and 1.06 fF of fringe, about 1.6 fF a unit, which the cap_mim_m3_1 model leaves out.} 0 -120 0 0 0.15 0.15 {}

@@ -53,12 +53,15 @@ xcap N1P N1N N2P N2N N3P N3N R2P R2N R3P R3N B0P B1P B2P B3P B4P B5P B6P B7P
 
 * top-plate reset, the chain and the Cr switches
 * Nodes rest at VREFP, so the PMOS side carries the reset and the chain.
+* The chain joins node 3 to node 1 alone, and node 2 has its own reset, so
+* the SAR leaves no residue on node 2 and the loop starts nearer its
+* steady state after the handoff.
 xrstp N1P VREFP RST RSTB VDD VSS transmission_gate WN=1 WP=8
 xrstn N1N VREFP RST RSTB VDD VSS transmission_gate WN=1 WP=8
-xj12p N1P N2P JN JNB VDD VSS transmission_gate WN=1 WP=4
-xj12n N1N N2N JN JNB VDD VSS transmission_gate WN=1 WP=4
-xj23p N2P N3P JN JNB VDD VSS transmission_gate WN=1 WP=4
-xj23n N2N N3N JN JNB VDD VSS transmission_gate WN=1 WP=4
+xrst2p N2P VREFP RST RSTB VDD VSS transmission_gate WN=1 WP=4
+xrst2n N2N VREFP RST RSTB VDD VSS transmission_gate WN=1 WP=4
+xj13p N1P N3P JN JNB VDD VSS transmission_gate WN=1 WP=4
+xj13n N1N N3N JN JNB VDD VSS transmission_gate WN=1 WP=4
 xr2ap R2P N1P P1 P1B VDD VSS transmission_gate WN=0.42 WP=1
 xr2an R2N N1N P1 P1B VDD VSS transmission_gate WN=0.42 WP=1
 xr2bp R2P N2P P2 P2B VDD VSS transmission_gate WN=0.42 WP=1
