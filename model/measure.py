@@ -34,11 +34,23 @@ def best_fit_line(x, y):
     return slope, mean_y - slope * mean_x
 
 
+def ideal_quantizer(vin):
+    """Code of an ideal 14-bit converter, rounding half up as the decimator does."""
+    return min(max(math.floor(ideal_code(vin) + 0.5), 0), CODES_14 - 1)
+
+
 def inl_lsb12(vin, code):
-    """Each code's distance from the best-fit line through all codes, in 12-bit LSBs."""
-    slope, intercept = best_fit_line(vin, code)
+    """Each code's error against the ideal quantizer, less its best-fit line, in 12-bit LSBs.
+
+    Subtracting the ideal quantizer's code first keeps the rounding of a
+    14-bit output (up to an eighth of a 12-bit LSB) out of the figure.
+    """
+    if len(vin) != len(code):
+        raise MeasureError("%d inputs but %d codes" % (len(vin), len(code)))
+    error = [value - ideal_quantizer(volts) for volts, value in zip(vin, code)]
+    slope, intercept = best_fit_line(vin, error)
     codes_per_lsb12 = CODES_14 / 4096
-    return [(value - (intercept + slope * volts)) / codes_per_lsb12 for volts, value in zip(vin, code)]
+    return [(value - (intercept + slope * volts)) / codes_per_lsb12 for volts, value in zip(vin, error)]
 
 
 def peak(values):

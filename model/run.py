@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import random
 import shutil
 import subprocess
 import sys
@@ -22,7 +23,8 @@ VERILATOR_FLAGS = ["--binary", "--timing", "-sv", "-O3", "--build-jobs", "2", "-
                    "--top-module", TOP, "-CFLAGS", "-O1"]
 ICARUS_FLAGS = ["-g2012", "-Wno-timescale", "-s", TOP]
 
-INL_POINTS = 8192
+INL_POINTS = 16384
+RAMP_SEED = 1
 NOISE_INPUTS = (0.05, -0.3141)
 NOISE_FRAMES = 200
 NOISE_SOURCES = ("all", "reset", "cr", "comparator")
@@ -201,12 +203,18 @@ def command_convert(args):
     print("fine = %d" % result.fine)
 
 
-# About a quarter of a coarse step on the 8192-point ramp
-MISMATCH_WINDOW = 64
+# About a quarter of a coarse step
+MISMATCH_WINDOW_CODES = 128
 
 
-def ramp_inputs(points=INL_POINTS):
-    return [-measure.FULL_SCALE_V / 2 + (index + 0.5) * measure.FULL_SCALE_V / points for index in range(points)]
+def ramp_inputs(points=INL_POINTS, seed=RAMP_SEED):
+    """Inputs of a ramp over every 14-bit code, each at a seeded random place within its code's share."""
+    if points < 1:
+        raise RunError("a ramp of %d points" % points)
+    draw = random.Random(seed)
+    span = measure.CODES_14 / points
+    # Code c covers ideal codes from c - 0.5 to c + 0.5
+    return [((index + draw.random()) * span - 0.5 - measure.MID_CODE) * measure.CODE_V for index in range(points)]
 
 
 def check_codes(results, weights, label):
@@ -227,7 +235,7 @@ def command_inl(args):
     os.makedirs(args.out, exist_ok=True)
     if args.points < INL_POINTS:
         raise RunError("the ramp needs at least %d points, not %d" % (INL_POINTS, args.points))
-    inputs = ramp_inputs(args.points)
+    inputs = ramp_inputs(args.points, args.ramp_seed)
     session = Session(args.build, args.simulator)
     try:
         say("ramp of %d points with %s" % (len(inputs), args.params))
@@ -261,10 +269,11 @@ def command_inl(args):
     say("%d points, %d saturated left out, wrote %s" % (len(inputs), dropped, os.path.join(args.out, "inl.csv")))
     print("inl_lsb12 = %.4f" % measure.peak(error))
     if fine_error:
+        window = max(1, round(MISMATCH_WINDOW_CODES * len(inputs) / measure.CODES_14))
         print("inl_fine_lsb12 = %.4f" % measure.peak(fine_error))
-        print("inl_mismatch_lsb12 = %.4f" % measure.smoothed_difference_peak(error, fine_error, MISMATCH_WINDOW))
+        print("inl_mismatch_lsb12 = %.4f" % measure.smoothed_difference_peak(error, fine_error, window))
         say("mismatch part: difference of the two ramps averaged over %d points (%.1f mV)"
-            % (MISMATCH_WINDOW, MISMATCH_WINDOW * measure.FULL_SCALE_V / len(inputs) * 1e3))
+            % (window, window * measure.FULL_SCALE_V / len(inputs) * 1e3))
     else:
         say("no --nominal params, so the fine and mismatch parts are not measured")
 
@@ -374,6 +383,7 @@ def main(argv=None):
     inl.add_argument("--nominal", help="params of the same corner without mismatch")
     inl.add_argument("--out", required=True)
     inl.add_argument("--points", type=int, default=INL_POINTS)
+    inl.add_argument("--ramp-seed", type=int, default=RAMP_SEED, help="seed of the places within each code")
     inl.add_argument("--build")
     inl.set_defaults(handler=command_inl)
 

@@ -1,11 +1,13 @@
 """Model measurement tests."""
 
+import math
 import os
 import sys
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "model"))
 import measure  # noqa: E402
+import run  # noqa: E402
 
 
 class Line(unittest.TestCase):
@@ -40,8 +42,49 @@ class Inl(unittest.TestCase):
     def test_gain_and_offset_removed(self):
         print("inl: a gain and offset error alone leaves no INL")
         vin = [-0.8 + 1.6 * index / 100 for index in range(101)]
-        codes = [1.02 * measure.ideal_code(value) + 37 for value in vin]
+        codes = [measure.ideal_quantizer(value) + 0.02 * measure.ideal_code(value) + 37 for value in vin]
         self.assertLess(measure.peak(measure.inl_lsb12(vin, codes)), 1e-9)
+
+    def test_unequal_lengths_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.inl_lsb12([0.1, 0.2, 0.3], [8000, 8001])
+
+
+class Quantizer(unittest.TestCase):
+    def test_rounds_half_up_and_saturates(self):
+        print("quantizer: rounds half up, as the decimator does, and saturates at both ends")
+        code_v = measure.CODE_V
+        self.assertEqual(measure.ideal_quantizer(0.0), 8192)
+        self.assertEqual(measure.ideal_quantizer(0.49 * code_v), 8192)
+        self.assertEqual(measure.ideal_quantizer(0.51 * code_v), 8193)
+        self.assertEqual(measure.ideal_quantizer(-0.51 * code_v), 8191)
+        self.assertEqual(measure.ideal_quantizer(-1.0), 0)
+        self.assertEqual(measure.ideal_quantizer(1.0), 16383)
+
+    def test_ramp_sees_every_code_once(self):
+        print("ramp: 16384 points land on every 14-bit code once, at places the seed sets")
+        inputs = run.ramp_inputs(16384, 1)
+        self.assertEqual([measure.ideal_quantizer(value) for value in inputs], list(range(16384)))
+        self.assertEqual(inputs, run.ramp_inputs(16384, 1))
+        other = run.ramp_inputs(16384, 2)
+        self.assertNotEqual(inputs, other)
+        self.assertEqual([measure.ideal_quantizer(value) for value in other], list(range(16384)))
+        # Places within a code spread over the whole code
+        places = [measure.ideal_code(value) - code + 0.5 for code, value in enumerate(inputs)]
+        self.assertLess(min(places), 0.01)
+        self.assertGreater(max(places), 0.99)
+
+    def test_ideal_quantizer_reads_no_inl(self):
+        print("inl: an ideal 14-bit quantizer on the random ramp reads below 0.01 LSB")
+        inputs = run.ramp_inputs(16384, 3)
+        codes = [measure.ideal_quantizer(value) for value in inputs]
+        self.assertLess(measure.peak(measure.inl_lsb12(inputs, codes)), 0.01)
+
+    def test_half_code_shift_shows(self):
+        print("inl: a quantizer that truncates in place of rounding reads about a quarter LSB")
+        inputs = run.ramp_inputs(16384, 3)
+        codes = [min(max(math.floor(measure.ideal_code(value)), 0), 16383) for value in inputs]
+        self.assertAlmostEqual(measure.peak(measure.inl_lsb12(inputs, codes)), 0.125, delta=0.01)
 
     def test_difference_peak(self):
         print("inl: difference of two curves, in both orders")
