@@ -211,6 +211,16 @@ def deck_start(title, paths, vdd, vrefp, vrefn, vcm, input_v=0.0):
             "v_vinn vinn 0 %g" % (vcm - input_v / 2)]
 
 
+# Comparator state while P2 joins Cr3 to node 3
+# P2 closes only once the latch has decided, so STROBE and VALID are high and
+# stages 1 and 2 are equalized, which takes stage 1's Miller capacitance off
+# node 3. The latch is bistable here, so the operating point is steered to a
+# decision and checked, because a metastable one would keep the preamplifier
+# out of equalization.
+CAPACITANCE_CONTROLS = ("enhi", "strobe") + ALL_HIGH + TRIM_MIDDLE
+LATCH_NODESET = (("valid", 1.0), ("d", 1.0), ("db", 0.0))
+
+
 def capacitance_deck(paths, vdd, vrefp, vrefn, vcm, network, used):
     lines = deck_start("Eurza loop capacitances", paths, vdd, vrefp, vrefn, vcm) + ["v_cap vss_cap 0 0"]
     for segment in range(len(SEGMENT_UNITS)):
@@ -218,11 +228,21 @@ def capacitance_deck(paths, vdd, vrefp, vrefn, vcm, network, used):
         lines.append("vrefn%d_src vrefn%d 0 dc %g ac 0" % (segment, segment, vrefn))
     for node in TOP_NODES:
         lines.append("vh_%s %s 0 dc %g ac 0" % (node, node, vrefp))
-    lines += control_sources(used, ("enhi",) + ALL_HIGH + TRIM_MIDDLE, vdd)
+    lines += control_sources(used, CAPACITANCE_CONTROLS, vdd)
+    latch = [node for node, _ in LATCH_NODESET if node in used]
+    if latch:
+        lines.append(".nodeset " + " ".join("v(%s)=%g" % (node, level * vdd) for node, level in LATCH_NODESET))
     lines += network
 
-    # Hold every node at rest and excite one group a run
+    # Read the latch state of the operating point
     control = [".control", "set num_threads=1", "let omega = 2*pi*%g" % AC_HZ]
+    if latch:
+        control.append("op")
+        control += ["let latch_%s = v(%s)" % (node, node) for node in latch]
+        control += ["print latch_%s" % node for node in latch]
+        control.append("destroy all")
+
+    # Hold every node at rest and excite one group a run
     for run, excited, probes in ac_runs():
         for source, sign in excited:
             control.append("alter @%s[acmag] = 1" % source)
@@ -240,6 +260,18 @@ def capacitance_deck(paths, vdd, vrefp, vrefn, vcm, network, used):
 
 def capacitance_names():
     return [probe_name(run, source) for run, _, probes in ac_runs() for source in probes]
+
+
+def check_latch(text, vdd):
+    """The latch must have decided, either way, in the capacitance deck's operating point."""
+    levels = read_values(text, ["latch_%s" % node for node, _ in LATCH_NODESET])
+    high = [node for node, _ in LATCH_NODESET if levels["latch_" + node] > 0.9 * vdd]
+    low = [node for node, _ in LATCH_NODESET if levels["latch_" + node] < 0.1 * vdd]
+    if "valid" not in high or sorted(high + low) != sorted(node for node, _ in LATCH_NODESET) or len(low) != 1:
+        raise BenchError("the comparator has not decided in the capacitance deck: %s"
+                         % ", ".join("%s at %.3f V" % (node.upper(), levels["latch_" + node])
+                                     for node, _ in LATCH_NODESET))
+    return levels
 
 
 def capacitances(measured):
@@ -337,16 +369,26 @@ def nominal(values):
 # Switch events of the transient in ns: the plates move when SMP opens, then
 # Cr2 takes charge from node 1 and gives it to node 2. Node 3 stays within a
 # few mV of balance, where its AC capacitance holds, because a large swing
-# there switches the preamplifier's input pair fully.
-# The plates sample 0.1 V inside the references, so node 1 moves 0.1 V a
-# side. A full 0.45 V step would take it above VDD at 1.7 V, where the PMOS
-# switches leak.
-SHARING_INPUT_V = 0.7
+# there switches the preamplifier's input pair fully. STROBE rises once P1 is
+# open, so that P2 joins Cr3 to node 3 with the latch decided and stages 1
+# and 2 equalized, as in the converter.
 SHARING_EVENTS = (("rst", 0, 100), ("jn", 0, 100), ("p1", 0, 100), ("p2", 0, 100), ("smp", 0, 150),
-                  ("enhi", 0, None), ("p1", 250, 350), ("p2", 400, 500))
+                  ("p1", 250, 350), ("strobe", 360, None), ("p2", 400, 500))
 SHARING_READS_NS = {"start": 140, "plates": 240, "shared": 340, "opened": 390, "dumped": 490}
 SHARING_STOP_NS = 500
+SHARING_GRID_NS = 0.1
 EDGE_NS = 1
+
+# Runs: differential input sampled on the plates, and the enable that moves them
+# With HI the plates of side p go to VREFP and those of side n to VREFN, with
+# LO the other way, so each run moves node 1 by the plate's distance from its
+# reference. An input of 0.7 V gives 0.1 V a side and 0.8 V half of that. A
+# full 0.45 V step would take node 1 above VDD at 1.7 V, where the PMOS
+# switches leak.
+SHARING_RUNS = (("full", 0.7, "enhi"), ("reverse", -0.7, "enlo"), ("half", 0.8, "enhi"))
+
+# Largest difference between a simulated step and the charge equations, as a share of the step
+SHARING_TOLERANCE = 0.005
 
 
 def pulse_points(windows, vdd):
@@ -360,9 +402,9 @@ def pulse_points(windows, vdd):
     return points
 
 
-def sharing_sources(used, vdd):
+def sharing_sources(used, vdd, enable):
     windows = {}
-    for net, on, off in SHARING_EVENTS:
+    for net, on, off in SHARING_EVENTS + ((enable, 0, None),):
         windows.setdefault(net, []).append((on, off))
     lines = []
     for net in CONTROLS:
@@ -386,18 +428,30 @@ def sharing_nodes():
     return nodes
 
 
-def sharing_deck(paths, vdd, vrefp, vrefn, vcm, network, used):
-    lines = deck_start("Eurza loop charge sharing", paths, vdd, vrefp, vrefn, vcm, SHARING_INPUT_V)
+def sharing_deck(paths, vdd, vrefp, vrefn, vcm, network, used, run):
+    _, input_v, enable = next(entry for entry in SHARING_RUNS if entry[0] == run)
+    lines = deck_start("Eurza loop charge sharing, %s step" % run, paths, vdd, vrefp, vrefn, vcm, input_v)
     lines.append("v_keep keep 0 %g" % vrefp)
     for node in TOP_NODES:
         lines.append("r_keep_%s %s keep %g" % (node, node, NOISE_KEEPER_OHM))
-    lines += sharing_sources(used, vdd)
+    lines += sharing_sources(used, vdd, enable)
     lines += network
-    control = [".control", "set num_threads=1", "save " + " ".join(sharing_nodes()),
-               "tran 0.1n %dn 0 2n" % SHARING_STOP_NS]
+    # Trapezoidal integration rings on the plates after they move, and node 1
+    # still swings by 40 uV, more than 1 % of Cr2's share, when P1 closes.
+    # Gear integration does not ring.
+    lines.append(".options method=gear")
+    saved = sharing_nodes() + (["valid"] if "valid" in used else [])
+
+    # Read the levels off an even time grid and print them in full, since meas keeps six digits
+    control = [".control", "set num_threads=1", "set numdgt=12", "save " + " ".join(saved),
+               "tran %gn %dn 0 2n" % (SHARING_GRID_NS, SHARING_STOP_NS), "linearize"]
     for read, time in SHARING_READS_NS.items():
         for node in sharing_nodes():
-            control.append("meas tran %s_%s find v(%s) at=%dn" % (read, node, node, time))
+            control.append("let %s_%s = v(%s)[%d]" % (read, node, node, round(time / SHARING_GRID_NS)))
+            control.append("print %s_%s" % (read, node))
+    if "valid" in used:
+        control.append("let opened_valid = v(valid)[%d]" % round(SHARING_READS_NS["opened"] / SHARING_GRID_NS))
+        control.append("print opened_valid")
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -413,8 +467,43 @@ def solve_node2_node3(values, side, a2, a3, q2, q3):
     return (q2 * c33 + q3 * c3f) / det, (q3 * c22 + q2 * c3f) / det
 
 
-def sharing_steps(values, levels):
-    """Differential steps of each event, simulated and from the charge equations."""
+def transfer_capacitances(values, full, reverse):
+    """Cr2 as node 1 sees it through the P1 switch, each side, from two opposite steps.
+
+    While P1 is closed its channel holds charge that grows with the node
+    voltage, and when it opens only part of that charge comes back to node 1.
+    Node 1 therefore gives up more charge a volt than Cr2's AC capacitance
+    takes. The capacitance that gives node 1's loss in the charge equations is
+    solved from the difference of the two runs, which drops every part that
+    does not move with the voltage, such as the injection that mismatch
+    leaves on one side.
+    """
+    found = {}
+    for side in SIDES:
+        node1 = c1_total(values, side) + values["c1_par_" + side]
+        lost = node1 * ((full["opened_n1" + side] - full["plates_n1" + side])
+                        - (reverse["opened_n1" + side] - reverse["plates_n1" + side]))
+        apart = ((full["plates_n1" + side] - full["plates_r2" + side])
+                 - (reverse["plates_n1" + side] - reverse["plates_r2" + side]))
+        if abs(apart) < 0.05:
+            raise BenchError("node 1 of side %s moved only %.1f mV between the sharing runs" % (side, 1e3 * apart))
+        series = -lost / apart
+        if not 0 < series < node1:
+            raise BenchError("node 1 of side %s gave up %.3g C between the sharing runs, which no Cr2 takes"
+                             % (side, -lost))
+        found["cr2_" + side] = series * node1 / (node1 - series)
+    return found
+
+
+def sharing_steps(values, levels, transfer=None):
+    """Differential steps of each event, simulated and from the charge equations.
+
+    Cr2's share is judged on node 1 after P1 has opened, with Cr2 as node 1
+    sees it through the switch (transfer, by default its AC capacitance). The
+    dumps are judged with the AC capacitances on the levels that Cr2 and Cr3
+    hold once their switches have opened.
+    """
+    carried = transfer or values
     def level(read, node):
         return levels["%s_%s" % (read, node)]
 
@@ -433,8 +522,9 @@ def sharing_steps(values, levels):
 
         # Cr2 shares with node 1
         v1, vr2 = level("plates", "n1" + side), level("plates", "r2" + side)
-        predicted[("shared", side)] = (node1 * v1 + cap("cr2") * vr2) / (node1 + cap("cr2")) - v1
-        simulated[("shared", side)] = level("shared", "n1" + side) - v1
+        cr2 = carried["cr2_" + side]
+        predicted[("shared", side)] = (node1 * v1 + cr2 * vr2) / (node1 + cr2) - v1
+        simulated[("shared", side)] = level("opened", "n1" + side) - v1
 
         # Cr2 dumps into node 2 and Cr3 into node 3
         ground2, ground3 = cap("c2", "c2_par"), cap("c3g", "c3_par")
@@ -452,6 +542,18 @@ def sharing_steps(values, levels):
         steps[event] = (simulated[(event, "p")] - simulated[(event, "n")],
                         predicted[(event, "p")] - predicted[(event, "n")])
     return steps
+
+
+def sharing_errors(steps, tolerance=SHARING_TOLERANCE):
+    """Events whose simulated step differs from the charge equations by more than the tolerance."""
+    failed = []
+    for event, (simulated, predicted) in steps.items():
+        if not (math.isfinite(simulated) and math.isfinite(predicted)) or predicted == 0:
+            raise BenchError("charge sharing, %s: no step to compare" % event)
+        error = simulated / predicted - 1
+        if abs(error) > tolerance:
+            failed.append((event, error))
+    return failed
 
 
 # Noise
@@ -841,6 +943,7 @@ def extract(paths, settings, netlist_text):
     network, used = loop_network(netlist_text, segment_rails=True, cap_ground="vss_cap")
     text = run_ngspice(paths["folder"], "model_capacitance",
                        capacitance_deck(paths, vdd, vrefp, vrefn, vcm, network, used), "capacitance deck")
+    check_latch(text, vdd)
     values = capacitances(read_values(text, capacitance_names()))
     for side in SIDES:
         cr2_c1, cr2_c2, cr3_c3 = loaded_ratios(values, side)
@@ -851,16 +954,40 @@ def extract(paths, settings, netlist_text):
         progress("side %s loaded ratios: Cr2/C1 %.5f, Cr2/C2 %.5f, Cr3/C3 %.5f" % (side, cr2_c1, cr2_c2, cr3_c3))
     progress("capacitances: %.1f s of CPU so far" % cpu_seconds())
 
-    # Compare charge sharing through the real switches with the charge equations
+    # Run the charge-sharing transients through the real switches
     network, used = loop_network(netlist_text)
-    text = run_ngspice(paths["folder"], "model_sharing",
-                       sharing_deck(paths, vdd, vrefp, vrefn, vcm, network, used), "charge-sharing deck")
-    steps = sharing_steps(values, read_values(text, sharing_names()))
+    levels = {}
+    for run, _, _ in SHARING_RUNS:
+        text = run_ngspice(paths["folder"], "model_sharing_" + run,
+                           sharing_deck(paths, vdd, vrefp, vrefn, vcm, network, used, run),
+                           "charge-sharing deck, %s step" % run)
+        levels[run] = read_values(text, sharing_names() + ["opened_valid"])
+        if levels[run]["opened_valid"] < 0.9 * vdd:
+            raise BenchError("the comparator has not decided before P2 in the %s sharing run" % run)
+
+    # Take Cr2 as node 1 sees it through the P1 switch
+    transfer = transfer_capacitances(values, levels["full"], levels["reverse"])
+    for side in SIDES:
+        progress("side %s: Cr2 takes %.2f fF a volt from node 1, %.2f %% over its AC capacitance of %.2f fF"
+                 % (side, transfer["cr2_" + side] * 1e15, 100 * (transfer["cr2_" + side] / values["cr2_" + side] - 1),
+                    values["cr2_" + side] * 1e15))
+
+    # Compare each run with the charge equations
     labels = {"plates": "plates into node 1", "shared": "Cr2 from node 1", "dumped2": "Cr2 into node 2",
               "dumped3": "node 3 through C3F"}
-    for event, (simulated, predicted) in steps.items():
-        progress("charge sharing, %s: %.3f mV simulated, %.3f mV from the extracted capacitances"
-                 % (labels[event], simulated * 1e3, predicted * 1e3))
+    failed = []
+    for run, _, _ in SHARING_RUNS:
+        steps = sharing_steps(values, levels[run], transfer)
+        for event, (simulated, predicted) in steps.items():
+            progress("charge sharing, %s step, %s: %.4f mV simulated, %.4f mV from the charge equations (%+.2f %%)"
+                     % (run, labels[event], simulated * 1e3, predicted * 1e3, 100 * (simulated / predicted - 1)))
+        failed += ["%s step, %s %+.2f %%" % (run, labels[event], 100 * error) for event, error in sharing_errors(steps)]
+    if failed:
+        raise BenchError("charge sharing differs from the charge equations by more than %g %%: %s"
+                         % (100 * SHARING_TOLERANCE, "; ".join(failed)))
+    for side in SIDES:
+        progress("side %s loaded ratios with Cr2's transfer: Cr2/C1 %.5f, Cr2/C2 %.5f, Cr3/C3 %.5f"
+                 % ((side,) + loaded_ratios(dict(values, **transfer), side)))
     progress("charge sharing: %.1f s of CPU so far" % cpu_seconds())
 
     # Measure the switch and comparator noise
@@ -887,6 +1014,9 @@ def extract(paths, settings, netlist_text):
     values.update(offset_values(thresholds))
     progress("comparator threshold at TRIM 7, 8, 9: %s mV" % ", ".join("%.3f" % value for value in thresholds))
     progress("offset: %.1f s of CPU so far" % cpu_seconds())
+
+    # Give the model Cr2's transfer, once the noise deck has used the AC capacitances
+    values.update(transfer)
     return values
 
 
@@ -938,6 +1068,7 @@ def main(argv=None):
     header = ["Model parameters from transistor simulations by bench/model.py, " + origin,
               "Capacitances in F from AC probe currents at %g MHz, with switches, wires and comparator"
               % (AC_HZ / 1e6),
+              "cr2 is Cr2 as node 1 sees it through the P1 switch, from two opposite transient steps",
               "Noise in V rms, differential, from .noise",
               "offset_v is the comparator threshold on v3n - v3p at TRIM 8, trim_step_v its fall a code"]
     params_path = os.path.join(folder, "params.txt")

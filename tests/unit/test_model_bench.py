@@ -168,9 +168,10 @@ class Sharing(unittest.TestCase):
         return values, levels
 
     def test_equal_capacitors_halve_the_step(self):
-        print("charge sharing: two equal capacitors at 1 V and 0 V meet at 0.5 V")
+        print("charge sharing: two equal capacitors at 1 V and 0 V meet at 0.5 V, read once P1 has opened")
         values, levels = self.two_capacitors(102e-15)
-        levels["shared_n1p"] = 0.5
+        levels["opened_n1p"] = 0.5
+        levels["shared_n1p"] = 0.25
         simulated, predicted = model.sharing_steps(values, levels)["shared"]
         self.assertAlmostEqual(simulated, -0.5, places=12)
         self.assertAlmostEqual(predicted, -0.5, places=12)
@@ -187,10 +188,98 @@ class Sharing(unittest.TestCase):
         _, predicted = model.sharing_steps(values, levels)["shared"]
         self.assertAlmostEqual(predicted, 0.5, places=12)
 
+    def test_transfer_overrides_ac_capacitance(self):
+        values, levels = self.two_capacitors(102e-15)
+        _, predicted = model.sharing_steps(values, levels, {"cr2_p": 204e-15, "cr2_n": 204e-15})["shared"]
+        self.assertAlmostEqual(predicted, -2.0 / 3, places=12)
+
     def test_pulse_points(self):
         self.assertEqual(model.pulse_points([(0, 100)], 1.8), [(0.0, 1.8), (100, 1.8), (101, 0.0)])
         self.assertEqual(model.pulse_points([(250, 350)], 1.8),
                          [(0.0, 0.0), (250, 0.0), (251, 1.8), (350, 1.8), (351, 0.0)])
+
+
+class Transfer(unittest.TestCase):
+    """Node 1 of 8 pF and a Cr2 that takes 2 % more than its AC capacitance, plus a fixed injection."""
+
+    NODE1 = 8e-12
+    AC = 86e-15
+
+    def values(self):
+        values = known_network()
+        for side in model.SIDES:
+            for segment, units in enumerate(model.SEGMENT_UNITS):
+                values["c1_%d_%s" % (segment, side)] = self.NODE1 * units / sum(model.SEGMENT_UNITS)
+            values["c1_par_" + side] = 0.0
+            values["cr2_" + side] = self.AC
+        return values
+
+    def run_levels(self, step, cr2, injection):
+        """Levels of one run: node 1 of side p moves up by step, side n down, Cr2 rests at 1.35 V."""
+        levels = {}
+        for side, sign in (("p", 1), ("n", -1)):
+            before = 1.35 + sign * step
+            after = (self.NODE1 * before + cr2[side] * 1.35) / (self.NODE1 + cr2[side]) + injection[side]
+            levels.update({"plates_n1" + side: before, "plates_r2" + side: 1.35,
+                           "shared_n1" + side: after, "opened_n1" + side: after})
+        return levels
+
+    def test_known_transfer_in_spite_of_injection(self):
+        print("transfer: Cr2 of +2 % on side p and +1 % on side n found through a one-sided injection")
+        cr2 = {"p": 1.02 * self.AC, "n": 1.01 * self.AC}
+        injection = {"p": 40e-6, "n": -5e-6}
+        full = self.run_levels(0.1, cr2, injection)
+        reverse = self.run_levels(-0.1, cr2, injection)
+        found = model.transfer_capacitances(self.values(), full, reverse)
+        self.assertAlmostEqual(found["cr2_p"] / cr2["p"], 1.0, places=9)
+        self.assertAlmostEqual(found["cr2_n"] / cr2["n"], 1.0, places=9)
+
+    def test_runs_in_either_order(self):
+        cr2 = {"p": 1.02 * self.AC, "n": 1.02 * self.AC}
+        full = self.run_levels(0.1, cr2, {"p": 0.0, "n": 0.0})
+        reverse = self.run_levels(-0.1, cr2, {"p": 0.0, "n": 0.0})
+        found = model.transfer_capacitances(self.values(), reverse, full)
+        self.assertAlmostEqual(found["cr2_p"] / cr2["p"], 1.0, places=9)
+
+    def test_no_step_between_runs_fails(self):
+        print("transfer: two runs at the same level, or a node 1 that gains charge, must fail")
+        cr2 = {"p": self.AC, "n": self.AC}
+        same = self.run_levels(0.1, cr2, {"p": 0.0, "n": 0.0})
+        with self.assertRaises(model.BenchError):
+            model.transfer_capacitances(self.values(), same, dict(same))
+        reverse = self.run_levels(-0.1, cr2, {"p": 0.0, "n": 0.0})
+        for levels in (same, reverse):
+            levels["opened_n1p"] = levels["plates_n1p"]
+        same["opened_n1p"] += 1e-3
+        with self.assertRaises(model.BenchError):
+            model.transfer_capacitances(self.values(), same, reverse)
+
+    def test_tolerance(self):
+        print("sharing check: 0.4 % passes, 0.6 % fails in either direction, a missing step fails")
+        self.assertEqual(model.sharing_errors({"shared": (1.004, 1.0), "plates": (-0.996, -1.0)}), [])
+        failed = model.sharing_errors({"shared": (1.006, 1.0), "plates": (-0.994, -1.0)})
+        self.assertEqual([event for event, _ in failed], ["shared", "plates"])
+        self.assertAlmostEqual(failed[0][1], 0.006)
+        self.assertAlmostEqual(failed[1][1], -0.006)
+        with self.assertRaises(model.BenchError):
+            model.sharing_errors({"shared": (float("nan"), 1.0)})
+        with self.assertRaises(model.BenchError):
+            model.sharing_errors({"shared": (1.0, 0.0)})
+
+
+class Latch(unittest.TestCase):
+    def text(self, valid, d, db):
+        return "latch_valid = %g\nlatch_d = %g\nlatch_db = %g\n" % (valid, d, db)
+
+    def test_decided_either_way(self):
+        print("latch: a decision either way passes, a metastable or missing one fails")
+        model.check_latch(self.text(1.8, 1.8, 0.0), 1.8)
+        model.check_latch(self.text(1.8, 0.0, 1.8), 1.8)
+        for levels in ((0.9, 0.9, 0.9), (1.8, 0.9, 0.9), (1.8, 1.8, 1.8), (0.0, 1.8, 0.0)):
+            with self.assertRaises(model.BenchError, msg=str(levels)):
+                model.check_latch(self.text(*levels), 1.8)
+        with self.assertRaises(model.BenchError):
+            model.check_latch("latch_valid = 1.8\nlatch_d = 1.8\n", 1.8)
 
 
 class ChargeProbe(unittest.TestCase):
