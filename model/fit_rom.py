@@ -23,43 +23,53 @@ DEFAULT_OUT = os.path.join(run.ROOT, "rtl", "eurza_weights.sv")
 
 
 def spread_grid(spread):
-    """Cr and C3 scale factors of a 3 x 3 grid, Cr in the outer loop."""
+    """Cr2, Cr3 and C3 scale factors of a 3 x 3 x 3 grid, Cr2 in the outer loop.
+
+    Cr2 and Cr3 move apart as well as together, because an error in the P1
+    transfer moves Cr2 alone.
+    """
     factors = (1 - spread, 1.0, 1 + spread)
-    return [(cr_scale, c3_scale) for cr_scale in factors for c3_scale in factors]
+    return [(cr2_scale, cr3_scale, c3_scale) for cr2_scale in factors for cr3_scale in factors for c3_scale in factors]
+
+
+def spread_label(cr2_scale, cr3_scale, c3_scale):
+    return "Cr2 x%.2f, Cr3 x%.2f, C3 x%.2f" % (cr2_scale, cr3_scale, c3_scale)
 
 
 def training_points(sizes, spread=SPREAD):
-    """Design estimates over the MIM corners and a 3 x 3 grid of Cr and C3 spread."""
+    """Design estimates over the MIM corners and a 3 x 3 x 3 grid of Cr2, Cr3 and C3 spread."""
     points = []
     for cap, temperature in CAP_CORNERS:
-        for cr_scale, c3_scale in spread_grid(spread):
+        for cr2_scale, cr3_scale, c3_scale in spread_grid(spread):
             index = len(points)
-            values = design_params.estimate(cap_corner=cap, temperature_c=temperature, cr_scale=cr_scale,
+            values = design_params.estimate(cap_corner=cap, temperature_c=temperature, cr_scale=cr2_scale,
                                              c3_scale=c3_scale, mismatch_seed=100 + index,
                                              seed=500 + index, **sizes)
-            points.append(("%s %g C, Cr x%.2f, C3 x%.2f" % (cap, temperature, cr_scale, c3_scale), values))
+            for side in ("p", "n"):
+                values["cr3_" + side] *= cr3_scale / cr2_scale
+            points.append(("%s %g C, %s" % (cap, temperature, spread_label(cr2_scale, cr3_scale, c3_scale)), values))
     return points
 
 
 def spread_points(centres, spread=SPREAD):
-    """Each extracted corner over a 3 x 3 grid of Cr and C3 spread, with its own C1 mismatch draw."""
+    """Each extracted corner over a 3 x 3 x 3 grid of Cr2, Cr3 and C3 spread, with its own C1 mismatch draw."""
     points = []
     for label, centre in centres:
-        for cr_scale, c3_scale in spread_grid(spread):
+        for cr2_scale, cr3_scale, c3_scale in spread_grid(spread):
             index = len(points)
             draw = numpy.random.default_rng(100 + index)
             values = dict(centre)
             values["seed"] = 500 + index
             for side in ("p", "n"):
-                for name in ("cr2", "cr3"):
-                    values["%s_%s" % (name, side)] = centre["%s_%s" % (name, side)] * cr_scale
+                values["cr2_" + side] = centre["cr2_" + side] * cr2_scale
+                values["cr3_" + side] = centre["cr3_" + side] * cr3_scale
                 for name in ("c3f", "c3g"):
                     values["%s_%s" % (name, side)] = centre["%s_%s" % (name, side)] * c3_scale
                 for segment, units in enumerate(design_params.C1_SEGMENT_UNITS):
                     name = "c1_%d_%s" % (segment, side)
                     sigma = design_params.C1_UNIT_SIGMA / numpy.sqrt(units)
                     values[name] = centre[name] * (1.0 + sigma * draw.standard_normal())
-            points.append(("%s, Cr x%.2f, C3 x%.2f" % (label, cr_scale, c3_scale), values))
+            points.append(("%s, %s" % (label, spread_label(cr2_scale, cr3_scale, c3_scale)), values))
     return points
 
 
@@ -93,9 +103,9 @@ def least_squares(rows):
     if rank != rom.TAPS + 2:
         raise run.RunError("the training set has rank %d of %d" % (rank, rom.TAPS + 2))
     residual = matrix @ solution - target
-    run.say("fit: %d conversions, rms residual %.2f codes, peak %.2f codes"
-            % (count, float(numpy.sqrt(numpy.mean(residual ** 2))), float(numpy.max(numpy.abs(residual)))))
-    return solution
+    rms, worst = float(numpy.sqrt(numpy.mean(residual ** 2))), float(numpy.max(numpy.abs(residual)))
+    run.say("fit: %d conversions, rms residual %.2f codes, peak %.2f codes" % (count, rms, worst))
+    return solution, rms, worst
 
 
 def quantize(solution):
@@ -105,14 +115,15 @@ def quantize(solution):
 
 
 def fit(binary, points, folder, conversions=TRAINING_CONVERSIONS):
-    return quantize(least_squares(collect(binary, points, folder, conversions)))
+    solution, _, _ = least_squares(collect(binary, points, folder, conversions))
+    return quantize(solution)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", nargs="+", help="train on these files in place of the design estimates")
     parser.add_argument("--spread", type=float, metavar="PERCENT",
-                        help="spread each params file over +-PERCENT of Cr and C3 and draw C1 mismatch")
+                        help="spread each params file over +-PERCENT of Cr2, Cr3 and C3 and draw C1 mismatch")
     parser.add_argument("--out", default=DEFAULT_OUT)
     parser.add_argument("--conversions", type=int, default=TRAINING_CONVERSIONS, help="a training point")
     parser.add_argument("--build")
@@ -128,7 +139,8 @@ def main(argv=None):
     if args.params and args.spread is not None:
         centres = [(os.path.basename(os.path.dirname(path)) or path, params.read(path)) for path in args.params]
         points = spread_points(centres, args.spread / 100)
-        trained_on = ("extracted parameters of %s, each over +-%g %% of Cr and C3 with C1 mismatch seeds 100 to %d, "
+        trained_on = ("extracted parameters of %s, each over +-%g %% of Cr2, Cr3 and C3 apart, with C1 mismatch "
+                      "seeds 100 to %d, "
                       "%d noisy conversions each" % (", ".join(label for label, _ in centres), args.spread,
                                                      100 + len(points) - 1, args.conversions))
     elif args.params:
@@ -138,14 +150,16 @@ def main(argv=None):
     else:
         points = training_points(sizes)
         trained_on = ("design estimates of C2 %d, C3 %d (%d on node 2), Cr2 %d, Cr3 %d units over the MIM corners "
-                      "and +-4 %% of Cr and C3, C1 mismatch seeds 100 to %d, %d noisy conversions each"
+                      "and +-4 %% of Cr2, Cr3 and C3 apart, C1 mismatch seeds 100 to %d, %d noisy conversions each"
                       % (args.c2, args.c3, args.c3f, args.cr2, args.cr3, 100 + len(points) - 1, args.conversions))
 
     session = run.Session(args.build)
     try:
-        weights = fit(session.binary, points, session.folder, args.conversions)
+        solution, rms, worst = least_squares(collect(session.binary, points, session.folder, args.conversions))
     finally:
         session.close()
+    weights = quantize(solution)
+    trained_on += "; rms residual %.2f codes, peak %.2f codes" % (rms, worst)
     with open(args.out, "w") as handle:
         handle.write(rom.format_package(weights, trained_on))
     run.say("fit: wrote %s" % args.out)
