@@ -219,9 +219,17 @@ def deck_start(title, paths, vdd, vrefp, vrefn, vcm, input_v=0.0):
 # out of equalization.
 CAPACITANCE_CONTROLS = ("enhi", "strobe") + ALL_HIGH + TRIM_MIDDLE
 LATCH_NODESET = (("valid", 1.0), ("d", 1.0), ("db", 0.0))
+LATCH_INSIDE = (("op", 0.0), ("on", 1.0))
 
 
-def capacitance_deck(paths, vdd, vrefp, vrefn, vcm, network, used):
+def latch_nodes(cells_text):
+    """Full names of the StrongARM outputs, in the extracted comparator or its schematic."""
+    _, body = subckt_body(cells_text, "comparator")
+    flat = any(re.search(r"\bxlatch_op\b", line.lower()) for line in body)
+    return [("xcmp.xlatch%s%s" % ("_" if flat else ".", node), level) for node, level in LATCH_INSIDE]
+
+
+def capacitance_deck(paths, vdd, vrefp, vrefn, vcm, network, used, inside=()):
     lines = deck_start("Eurza loop capacitances", paths, vdd, vrefp, vrefn, vcm) + ["v_cap vss_cap 0 0"]
     for segment in range(len(SEGMENT_UNITS)):
         lines.append("vrefp%d_src vrefp%d 0 dc %g ac 0" % (segment, segment, vrefp))
@@ -231,7 +239,8 @@ def capacitance_deck(paths, vdd, vrefp, vrefn, vcm, network, used):
     lines += control_sources(used, CAPACITANCE_CONTROLS, vdd)
     latch = [node for node, _ in LATCH_NODESET if node in used]
     if latch:
-        lines.append(".nodeset " + " ".join("v(%s)=%g" % (node, level * vdd) for node, level in LATCH_NODESET))
+        lines.append(".nodeset " + " ".join("v(%s)=%g" % (node, level * vdd)
+                                            for node, level in LATCH_NODESET + tuple(inside)))
     lines += network
 
     # Read the latch state of the operating point
@@ -387,7 +396,8 @@ EDGE_NS = 1
 # switches leak.
 SHARING_RUNS = (("full", 0.7, "enhi"), ("reverse", -0.7, "enlo"), ("half", 0.8, "enhi"))
 
-# Largest difference between a simulated step and the charge equations, as a share of the step
+# Pairs of runs whose difference is judged, and the largest error allowed as a share of that difference
+SHARING_PAIRS = (("full", "reverse"), ("full", "half"))
 SHARING_TOLERANCE = 0.005
 
 
@@ -542,6 +552,11 @@ def sharing_steps(values, levels, transfer=None):
         steps[event] = (simulated[(event, "p")] - simulated[(event, "n")],
                         predicted[(event, "p")] - predicted[(event, "n")])
     return steps
+
+
+def step_changes(first, second):
+    """Each event's step in the first run less its step in the second, simulated and predicted."""
+    return {event: (first[event][0] - second[event][0], first[event][1] - second[event][1]) for event in first}
 
 
 def sharing_errors(steps, tolerance=SHARING_TOLERANCE):
@@ -941,8 +956,10 @@ def extract(paths, settings, netlist_text):
 
     # Measure the loop capacitances
     network, used = loop_network(netlist_text, segment_rails=True, cap_ground="vss_cap")
+    with open(paths["cells"]) as handle:
+        inside = latch_nodes(handle.read())
     text = run_ngspice(paths["folder"], "model_capacitance",
-                       capacitance_deck(paths, vdd, vrefp, vrefn, vcm, network, used), "capacitance deck")
+                       capacitance_deck(paths, vdd, vrefp, vrefn, vcm, network, used, inside), "capacitance deck")
     check_latch(text, vdd)
     values = capacitances(read_values(text, capacitance_names()))
     for side in SIDES:
@@ -975,13 +992,23 @@ def extract(paths, settings, netlist_text):
     # Compare each run with the charge equations
     labels = {"plates": "plates into node 1", "shared": "Cr2 from node 1", "dumped2": "Cr2 into node 2",
               "dumped3": "node 3 through C3F"}
-    failed = []
+    steps = {}
     for run, _, _ in SHARING_RUNS:
-        steps = sharing_steps(values, levels[run], transfer)
-        for event, (simulated, predicted) in steps.items():
+        steps[run] = sharing_steps(values, levels[run], transfer)
+        for event, (simulated, predicted) in steps[run].items():
             progress("charge sharing, %s step, %s: %.4f mV simulated, %.4f mV from the charge equations (%+.2f %%)"
                      % (run, labels[event], simulated * 1e3, predicted * 1e3, 100 * (simulated / predicted - 1)))
-        failed += ["%s step, %s %+.2f %%" % (run, labels[event], 100 * error) for event, error in sharing_errors(steps)]
+
+    # Judge how each step changes between runs, because mismatch adds a fixed part to every step
+    failed = []
+    for first, second in SHARING_PAIRS:
+        changes = step_changes(steps[first], steps[second])
+        for event, (simulated, predicted) in changes.items():
+            progress("charge sharing, %s less %s step, %s: %.4f mV simulated, %.4f mV from the charge equations "
+                     "(%+.2f %%)" % (first, second, labels[event], simulated * 1e3, predicted * 1e3,
+                                     100 * (simulated / predicted - 1)))
+        failed += ["%s less %s step, %s %+.2f %%" % (first, second, labels[event], 100 * error)
+                   for event, error in sharing_errors(changes)]
     if failed:
         raise BenchError("charge sharing differs from the charge equations by more than %g %%: %s"
                          % (100 * SHARING_TOLERANCE, "; ".join(failed)))
