@@ -23,6 +23,7 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 
 TYPICAL_INPUTS := -0.87,-0.3141,0.05,0.4503,0.87
 CORNER_INPUTS := 0.4503,0.87
+comma := ,
 CORNERS := tt_27C_1v80,ss_100C_1v70,ss_m20C_1v70,ff_100C_1v90,ff_m20C_1v90
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -157,7 +158,7 @@ short: all
 # Real-number model
 MODEL_BUILD := build/model
 
-.PHONY: rom model model-corners model-sweep
+.PHONY: rom model model-corners model-sweep sensitive inl-yield
 
 # Extract the model's parameters at each row's corners, run the model and compare it with the transistors
 model: all
@@ -167,6 +168,27 @@ model: all
 rom: all
 	signoff sim model/rom.toml ratios --corner $(CORNERS) -j 2 --out $(MODEL_BUILD)/rom
 	$(PYTHON) model/fit_rom.py --spread 4 --params $(MODEL_BUILD)/rom/spec/ratios/*/params.txt --build $(MODEL_BUILD)/rom/fit
+
+# Convert the two inputs most sensitive to the P1 transfer on transistors at every corner, outside CI
+SENSITIVE := $(MODEL_BUILD)/sensitive
+
+sensitive: all
+	signoff sim model/rom.toml ratios --corner $(CORNERS) -j 2 --out $(SENSITIVE)/ratios
+	$(PYTHON) model/sensitive.py find --params $(SENSITIVE)/ratios/spec/ratios/*/params.txt \
+	  --build $(SENSITIVE)/build > $(SENSITIVE)/inputs.txt
+	signoff sim signoff/eurza.toml model --corner $(CORNERS) --at vin=$$(cat $(SENSITIVE)/inputs.txt) \
+	  --samples 0 -j 4 --out $(SENSITIVE)/transistors
+	$(PYTHON) model/sensitive.py compare --runs $(SENSITIVE)/transistors/spec/model \
+	  --corners $(subst $(comma), ,$(CORNERS)) --inputs $$(tr , ' ' < $(SENSITIVE)/inputs.txt)
+
+# INL over 100 drawn C1 mismatches at tt and at the worst corner, outside CI
+YIELD := $(MODEL_BUILD)/yield
+
+inl-yield: all
+	signoff sim model/rom.toml ratios --corner $(CORNERS) -j 2 --out $(YIELD)/ratios
+	signoff sim model/rom.toml ratios --corner tt_27C_1v80 --samples 2 -j 2 --out $(YIELD)/samples
+	$(PYTHON) model/inl_yield.py --params $(YIELD)/ratios/spec/ratios/*/params.txt \
+	  --sample $(YIELD)/samples/spec/ratios/*/params.txt --draws 100 --jobs 4 --build $(YIELD)/build
 
 # Model INL and codes at the corner estimates, outside CI
 model-corners:

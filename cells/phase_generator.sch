@@ -77,12 +77,6 @@ C {devices/lab_pin.sym} 520 380 0 0 {name=l30 lab=JOIN_DELAY}
 C {devices/lab_pin.sym} 560 410 0 1 {name=l31 lab=PHASE1}
 C {devices/lab_pin.sym} 560 380 0 1 {name=l32 lab=VDD}
 T {logic node, light load} 480 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 380 0 0 {name=MP1BNA L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 900 350 0 1 {name=l33 lab=P1B}
-C {devices/lab_pin.sym} 860 380 0 0 {name=l34 lab=JN}
-C {devices/lab_pin.sym} 900 410 0 1 {name=l35 lab=VSS}
-C {devices/lab_pin.sym} 900 380 0 1 {name=l36 lab=VSS}
-T {four Cr switch PMOS gates and wire, about 60 fF} 820 430 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 380 0 0 {name=MP1BNB L=0.15 W=2.1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 350 0 1 {name=l37 lab=P1B}
 C {devices/lab_pin.sym} 1200 380 0 0 {name=l38 lab=LOOP}
@@ -95,20 +89,14 @@ C {devices/lab_pin.sym} 1540 380 0 0 {name=l42 lab=PHASE1}
 C {devices/lab_pin.sym} 1580 410 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1580 380 0 1 {name=l44 lab=VSS}
 T {four Cr switch PMOS gates and wire, about 60 fF} 1500 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 380 0 0 {name=MP1BPA L=0.15 W=3.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 350 0 1 {name=l45 lab=VDD}
-C {devices/lab_pin.sym} 1880 380 0 0 {name=l46 lab=JN}
-C {devices/lab_pin.sym} 1920 410 0 1 {name=l47 lab=P1B_PSTACK}
-C {devices/lab_pin.sym} 1920 380 0 1 {name=l48 lab=VDD}
-T {four Cr switch PMOS gates and wire, about 60 fF} 1840 430 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 640 0 0 {name=MP1BPB L=0.15 W=3.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 610 0 1 {name=l49 lab=P1B_PSTACK}
+C {devices/lab_pin.sym} 220 610 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 180 640 0 0 {name=l50 lab=LOOP}
 C {devices/lab_pin.sym} 220 670 0 1 {name=l51 lab=P1B}
 C {devices/lab_pin.sym} 220 640 0 1 {name=l52 lab=VDD}
 T {four Cr switch PMOS gates and wire, about 60 fF} 140 690 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 640 0 0 {name=MP1BPC L=0.15 W=3.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 610 0 1 {name=l53 lab=P1B_PSTACK}
+C {devices/lab_pin.sym} 560 610 0 1 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 520 640 0 0 {name=l54 lab=PHASE1}
 C {devices/lab_pin.sym} 560 670 0 1 {name=l55 lab=P1B}
 C {devices/lab_pin.sym} 560 640 0 1 {name=l56 lab=VDD}
