@@ -178,7 +178,7 @@ def check_log(text, what):
 # Capacitance extraction
 
 def ac_runs():
-    """Excitations of the AC deck: run name, (source, sign) pairs, probed sources."""
+    """Excitations of the AC runs: run name, (source, sign) pairs, probed sources."""
     runs = []
     for segment in range(len(SEGMENT_UNITS)):
         runs.append(("seg%d" % segment, (("vrefp%d_src" % segment, 1), ("vrefn%d_src" % segment, 1)),
@@ -186,8 +186,6 @@ def ac_runs():
     runs.append(("node1", (("vh_n1p", 1), ("vh_n1n", -1)), ("vh_n1p", "vh_n1n")))
     for side in SIDES:
         runs.append(("node2%s" % side, (("vh_n2%s" % side, 1),), ("vh_n2%s" % side, "vh_n3%s" % side, "v_cap")))
-        runs.append(("node3%s" % side, (("vh_n3%s" % side, 1),), ("vh_n3%s" % side, "vh_n2%s" % side, "v_cap")))
-    runs.append(("node3", (("vh_n3p", 1), ("vh_n3n", -1)), ("vh_n3p", "vh_n3n")))
     runs.append(("cr", (("vh_r2p", 1), ("vh_r2n", -1), ("vh_r3p", 1), ("vh_r3n", -1)),
                  ("vh_r2p", "vh_r2n", "vh_r3p", "vh_r3n")))
     return runs
@@ -214,44 +212,91 @@ def deck_start(title, paths, vdd, vrefp, vrefn, vcm, input_v=0.0):
 # Comparator state while P2 joins Cr3 to node 3
 # P2 closes only once the latch has decided, so STROBE and VALID are high and
 # stages 1 and 2 are equalized, which takes stage 1's Miller capacitance off
-# node 3. The latch is bistable here, so the operating point is steered to a
-# decision and checked, because a metastable one would keep the preamplifier
-# out of equalization.
-CAPACITANCE_CONTROLS = ("enhi", "strobe") + ALL_HIGH + TRIM_MIDDLE
-LATCH_NODESET = (("valid", 1.0), ("d", 1.0), ("db", 0.0))
-LATCH_INSIDE = (("op", 0.0), ("on", 1.0))
+# node 3. An operating point with STROBE high can land on the latch's
+# metastable point, so node 3 is measured in a transient instead: a push on
+# node 3 makes the latch decide, and once the push is gone small steps on the
+# holding sources give the capacitance from the charge they deliver. The AC
+# runs keep STROBE low, since the comparator loads node 3 alone.
+CAPACITANCE_CONTROLS = ("enhi",) + ALL_HIGH + TRIM_MIDDLE
+NODE3_RUNS = (("node3p", (("vh_n3p", 1),), ("vh_n3p", "vh_n2p", "v_cap")),
+              ("node3n", (("vh_n3n", 1),), ("vh_n3n", "vh_n2n", "v_cap")),
+              ("node3", (("vh_n3p", 1), ("vh_n3n", -1)), ("vh_n3p", "vh_n3n")))
+LATCH_OUTPUTS = ("valid", "d", "db")
+
+# Transient timing in ns
+# Node 3 of side n is held 20 mV above side p until STROBE, which sets the
+# decision to D high against any offset that the trim can reach. Each run
+# then moves its sources to half a step below rest and steps them to half a
+# step above, which centres the reading on rest. The two sides exchange
+# charge through stage 1 with a time constant near 70 ns, so the
+# differential run settles for 150 ns, where it agrees with the 1 MHz
+# admittance within about 0.3 fF.
+PUSH_V = 0.02
+PUSH_NS = 0.5
+STROBE_NS = 30
+FIRST_MOVE_NS = 50
+STEP_V = 0.01
+RAMP_NS = 2
+SETTLE_NS = {"node3p": 12, "node3n": 12, "node3": 150}
+MAX_STEP_NS = 1
 
 
-def latch_nodes(cells_text):
-    """Full names of the StrongARM outputs, in the extracted comparator or its schematic."""
-    _, body = subckt_body(cells_text, "comparator")
-    flat = any(re.search(r"\bxlatch_op\b", line.lower()) for line in body)
-    return [("xcmp.xlatch%s%s" % ("_" if flat else ".", node), level) for node, level in LATCH_INSIDE]
+def step_times():
+    """Each node-3 run's move to its start, its step, and the times its charges are read."""
+    times, move = [], FIRST_MOVE_NS
+    gap = MAX_STEP_NS + 0.5
+    for run, _, _ in NODE3_RUNS:
+        step = move + SETTLE_NS[run]
+        times.append({"move": move, "step": step, "before": step - gap, "after": step + SETTLE_NS[run]})
+        move = step + SETTLE_NS[run] + gap
+    return times
 
 
-def capacitance_deck(paths, vdd, vrefp, vrefn, vcm, network, used, inside=()):
+def node3_moves(source):
+    """Moves of one node-3 holding source: (start in ns, level above rest in V)."""
+    moves = [(PUSH_NS, PUSH_V / 2 if source == "vh_n3n" else -PUSH_V / 2)]
+    for (_, excited, _), times in zip(NODE3_RUNS, step_times()):
+        sign = dict(excited).get(source, 0)
+        moves += [(times["move"], -sign * STEP_V / 2), (times["step"], sign * STEP_V / 2)]
+    return moves
+
+
+def ramped_level(rest, moves):
+    """B-source expression of a level that follows each move with a raised-cosine ramp."""
+    terms, level = ["%.9g" % rest], 0.0
+    for start, target in moves:
+        if target != level:
+            terms.append("%.9g*(0.5-0.5*cos(%.12f*min(max((time-%gn)/%gn,0),1)))"
+                         % (target - level, math.pi, start, RAMP_NS))
+        level = target
+    return " + ".join(terms)
+
+
+def capacitance_deck(paths, vdd, vrefp, vrefn, vcm, network, used):
     lines = deck_start("Eurza loop capacitances", paths, vdd, vrefp, vrefn, vcm) + ["v_cap vss_cap 0 0"]
     for segment in range(len(SEGMENT_UNITS)):
         lines.append("vrefp%d_src vrefp%d 0 dc %g ac 0" % (segment, segment, vrefp))
         lines.append("vrefn%d_src vrefn%d 0 dc %g ac 0" % (segment, segment, vrefn))
+
+    # Move node 3 through B sources
+    # A B source sets no breakpoint, so the integration stays trapezoidal
+    # through each step, and the integral of a source current is then exactly
+    # the charge that the source delivered.
     for node in TOP_NODES:
-        lines.append("vh_%s %s 0 dc %g ac 0" % (node, node, vrefp))
-    lines += control_sources(used, CAPACITANCE_CONTROLS, vdd)
-    latch = [node for node, _ in LATCH_NODESET if node in used]
-    if latch:
-        lines.append(".nodeset " + " ".join("v(%s)=%g" % (node, level * vdd)
-                                            for node, level in LATCH_NODESET + tuple(inside)))
+        source = "vh_" + node
+        if node in ("n3p", "n3n"):
+            lines.append("%s %s move_%s dc 0 ac 0" % (source, node, node))
+            lines.append("b_move_%s move_%s 0 v = %s" % (node, node, ramped_level(vrefp, node3_moves(source))))
+        else:
+            lines.append("%s %s 0 dc %g ac 0" % (source, node, vrefp))
+    lines += control_sources(used - {"strobe"}, CAPACITANCE_CONTROLS, vdd)
+    if "strobe" in used:
+        strobe = [(0.0, 0.0), (STROBE_NS, 0.0), (STROBE_NS + EDGE_NS, vdd)]
+        lines.append("v_strobe strobe 0 " + trim_search.pwl(strobe))
     lines += network
 
-    # Read the latch state of the operating point
-    control = [".control", "set num_threads=1", "let omega = 2*pi*%g" % AC_HZ]
-    if latch:
-        control.append("op")
-        control += ["let latch_%s = v(%s)" % (node, node) for node in latch]
-        control += ["print latch_%s" % node for node in latch]
-        control.append("destroy all")
-
     # Hold every node at rest and excite one group a run
+    control = [".control", "set num_threads=1", "let omega = 2*pi*%g" % AC_HZ]
     for run, excited, probes in ac_runs():
         for source, sign in excited:
             control.append("alter @%s[acmag] = 1" % source)
@@ -263,23 +308,45 @@ def capacitance_deck(paths, vdd, vrefp, vrefn, vcm, network, used, inside=()):
         for source, _ in excited:
             control.append("alter @%s[acmag] = 0" % source)
         control.append("destroy all")
+
+    # Let the latch decide, then step node 3
+    sources = sorted(set(source for _, _, probes in NODE3_RUNS for source in probes))
+    latch = [node for node in LATCH_OUTPUTS if node in used]
+    times = step_times()
+    control.append("save " + " ".join(["i(%s)" % source for source in sources] + latch))
+    control.append("tran 0.1n %gn 0 %gn" % (times[-1]["after"] + 1, MAX_STEP_NS))
+    control += ["let q_%s = integ(i(%s))" % (source, source) for source in sources]
+    for (run, _, probes), read in zip(NODE3_RUNS, times):
+        for source in probes:
+            name = probe_name(run, source)
+            control.append("meas tran before_%s find q_%s at=%gn" % (name, source, read["before"]))
+            control.append("meas tran after_%s find q_%s at=%gn" % (name, source, read["after"]))
+            control.append("let %s = (after_%s - before_%s)/%g" % (name, name, name, STEP_V))
+            control.append("print %s" % name)
+
+    # Read the latch through the steps
+    for node in latch:
+        for edge, function in (("low", "min"), ("high", "max")):
+            control.append("meas tran latch_%s_%s %s v(%s) from=%gn to=%gn"
+                           % (node, edge, function, node, times[0]["before"], times[-1]["after"]))
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
 def capacitance_names():
-    return [probe_name(run, source) for run, _, probes in ac_runs() for source in probes]
+    return [probe_name(run, source) for run, _, probes in ac_runs() + list(NODE3_RUNS) for source in probes]
 
 
 def check_latch(text, vdd):
-    """The latch must have decided, either way, in the capacitance deck's operating point."""
-    levels = read_values(text, ["latch_%s" % node for node, _ in LATCH_NODESET])
-    high = [node for node, _ in LATCH_NODESET if levels["latch_" + node] > 0.9 * vdd]
-    low = [node for node, _ in LATCH_NODESET if levels["latch_" + node] < 0.1 * vdd]
-    if "valid" not in high or sorted(high + low) != sorted(node for node, _ in LATCH_NODESET) or len(low) != 1:
-        raise BenchError("the comparator has not decided in the capacitance deck: %s"
-                         % ", ".join("%s at %.3f V" % (node.upper(), levels["latch_" + node])
-                                     for node, _ in LATCH_NODESET))
+    """VALID and D must stay high and DB low from the first reading of node 3's charge to the last."""
+    levels = read_values(text, ["latch_%s_%s" % (node, edge) for node in LATCH_OUTPUTS for edge in ("low", "high")])
+    held = (levels["latch_valid_low"] > 0.9 * vdd and levels["latch_d_low"] > 0.9 * vdd
+            and levels["latch_db_high"] < 0.1 * vdd)
+    if not held:
+        raise BenchError("the comparator has not held its decision through node 3's steps: %s"
+                         % ", ".join("%s from %.3f to %.3f V" % (node.upper(), levels["latch_%s_low" % node],
+                                                               levels["latch_%s_high" % node])
+                                     for node in LATCH_OUTPUTS))
     return levels
 
 
@@ -956,10 +1023,8 @@ def extract(paths, settings, netlist_text):
 
     # Measure the loop capacitances
     network, used = loop_network(netlist_text, segment_rails=True, cap_ground="vss_cap")
-    with open(paths["cells"]) as handle:
-        inside = latch_nodes(handle.read())
     text = run_ngspice(paths["folder"], "model_capacitance",
-                       capacitance_deck(paths, vdd, vrefp, vrefn, vcm, network, used, inside), "capacitance deck")
+                       capacitance_deck(paths, vdd, vrefp, vrefn, vcm, network, used), "capacitance deck")
     check_latch(text, vdd)
     values = capacitances(read_values(text, capacitance_names()))
     for side in SIDES:

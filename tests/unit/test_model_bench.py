@@ -85,7 +85,7 @@ class Capacitances(unittest.TestCase):
         self.assert_close(model.capacitances(probe_readings(truth)), truth, 1e-9)
 
     def test_ideal_network_in_ngspice(self):
-        print("capacitances: ideal capacitors through the AC deck in ngspice, within 1 %")
+        print("capacitances: ideal capacitors through the capacitance deck in ngspice, node 3 within 0.01 %")
         truth = known_network()
         with tempfile.TemporaryDirectory() as folder:
             empty = os.path.join(folder, "empty.spice")
@@ -99,8 +99,15 @@ class Capacitances(unittest.TestCase):
             result = subprocess.run(["ngspice", "-b", deck_path], stdout=subprocess.PIPE,
                                     stderr=subprocess.STDOUT, text=True, cwd=folder)
         self.assertEqual(result.returncode, 0, result.stdout[-2000:])
-        found = model.capacitances(model.read_values(result.stdout, model.capacitance_names()))
-        self.assert_close(found, truth, 0.01)
+        readings = model.read_values(result.stdout, model.capacitance_names())
+        self.assert_close(model.capacitances(readings), truth, 0.01)
+
+        # Check node 3's transient readings tightly
+        expected = probe_readings(truth)
+        for run, _, probes in model.NODE3_RUNS:
+            for source in probes:
+                name = model.probe_name(run, source)
+                self.assertLess(abs(readings[name] / expected[name] - 1), 1e-4, name)
 
     def test_sides_differ_enough_to_show_a_swap(self):
         truth = known_network()
@@ -268,18 +275,68 @@ class Transfer(unittest.TestCase):
 
 
 class Latch(unittest.TestCase):
-    def text(self, valid, d, db):
-        return "latch_valid = %g\nlatch_d = %g\nlatch_db = %g\n" % (valid, d, db)
+    def text(self, valid=(1.8, 1.8), d=(1.8, 1.8), db=(0.0, 0.0)):
+        lines = []
+        for node, (low, high) in (("valid", valid), ("d", d), ("db", db)):
+            lines.append("latch_%s_low           =  %e at=  6.0e-08" % (node, low))
+            lines.append("latch_%s_high          =  %e at=  7.0e-08" % (node, high))
+        return "\n".join(lines) + "\n"
 
-    def test_decided_either_way(self):
-        print("latch: a decision either way passes, a metastable or missing one fails")
-        model.check_latch(self.text(1.8, 1.8, 0.0), 1.8)
-        model.check_latch(self.text(1.8, 0.0, 1.8), 1.8)
-        for levels in ((0.9, 0.9, 0.9), (1.8, 0.9, 0.9), (1.8, 1.8, 1.8), (0.0, 1.8, 0.0)):
+    def test_held_decision_passes(self):
+        print("latch: VALID and D high and DB low through every step passes")
+        levels = model.check_latch(self.text(d=(1.79, 1.81), db=(-0.01, 0.01)), 1.8)
+        self.assertEqual(levels["latch_d_low"], 1.79)
+
+    def test_undecided_or_lost_decision_fails(self):
+        print("latch: a metastable, reversed or lost decision fails")
+        for levels in ({"valid": (1.09, 1.09), "d": (1.09, 1.09), "db": (1.09, 1.09)},
+                       {"valid": (0.0, 0.0)},
+                       {"d": (0.0, 0.0), "db": (1.8, 1.8)},
+                       {"d": (1.8, 1.8), "db": (1.8, 1.8)},
+                       {"valid": (0.4, 1.8)},
+                       {"d": (0.9, 1.8)},
+                       {"db": (0.0, 0.9)}):
             with self.assertRaises(model.BenchError, msg=str(levels)):
-                model.check_latch(self.text(*levels), 1.8)
+                model.check_latch(self.text(**levels), 1.8)
+
+    def test_missing_or_garbled_reading_fails(self):
+        text = self.text()
         with self.assertRaises(model.BenchError):
-            model.check_latch("latch_valid = 1.8\nlatch_d = 1.8\n", 1.8)
+            model.check_latch("\n".join(line for line in text.splitlines() if "db_high" not in line), 1.8)
+        with self.assertRaises(model.BenchError):
+            model.check_latch(text.replace("latch_d_low           =  1.800000e+00", "latch_d_low = nan"), 1.8)
+
+
+class Node3Steps(unittest.TestCase):
+    def level(self, source, time_ns):
+        """Value of a node-3 source's B expression at a time, evaluated in Python."""
+        expression = model.ramped_level(1.35, model.node3_moves(source))
+        expression = re.sub(r"(\d)n\b", r"\1e-9", expression)
+        return eval(expression, {"time": time_ns * 1e-9, "cos": math.cos, "min": min, "max": max})
+
+    def test_steps_are_centred_on_rest(self):
+        print("node 3 steps: each run steps from half a step below rest to half a step above")
+        for (run, excited, _), read in zip(model.NODE3_RUNS, model.step_times()):
+            for source in ("vh_n3p", "vh_n3n"):
+                sign = dict(excited).get(source, 0)
+                before = self.level(source, read["before"])
+                after = self.level(source, read["after"])
+                self.assertAlmostEqual(before, 1.35 - sign * model.STEP_V / 2, places=12, msg=run)
+                self.assertAlmostEqual(after, 1.35 + sign * model.STEP_V / 2, places=12, msg=run)
+
+    def test_push_sets_side_n_high_before_strobe(self):
+        difference = self.level("vh_n3n", model.STROBE_NS) - self.level("vh_n3p", model.STROBE_NS)
+        self.assertAlmostEqual(difference, model.PUSH_V, places=12)
+        self.assertAlmostEqual(self.level("vh_n3n", 0.0), 1.35, places=12)
+
+    def test_reads_are_clear_of_every_ramp(self):
+        print("node 3 steps: no charge is read within one time step of a ramp")
+        starts = [start for source in ("vh_n3p", "vh_n3n") for start, _ in model.node3_moves(source)]
+        for read in model.step_times():
+            for time in (read["before"], read["after"]):
+                for start in starts:
+                    self.assertFalse(start - model.MAX_STEP_NS <= time <= start + model.RAMP_NS + model.MAX_STEP_NS,
+                                     "read at %g ns, ramp from %g ns" % (time, start))
 
 
 class ChargeProbe(unittest.TestCase):
