@@ -1025,7 +1025,9 @@ def extract(paths, settings, netlist_text):
     network, used = loop_network(netlist_text, segment_rails=True, cap_ground="vss_cap")
     text = run_ngspice(paths["folder"], "model_capacitance",
                        capacitance_deck(paths, vdd, vrefp, vrefn, vcm, network, used), "capacitance deck")
-    check_latch(text, vdd)
+    levels = check_latch(text, vdd)
+    progress("node 3 stepped with VALID at least %.3f V, D at least %.3f V and DB at most %.3f V"
+             % (levels["latch_valid_low"], levels["latch_d_low"], levels["latch_db_high"]))
     values = capacitances(read_values(text, capacitance_names()))
     for side in SIDES:
         cr2_c1, cr2_c2, cr3_c3 = loaded_ratios(values, side)
