@@ -626,13 +626,24 @@ def step_changes(first, second):
     return {event: (first[event][0] - second[event][0], first[event][1] - second[event][1]) for event in first}
 
 
-def sharing_errors(steps, tolerance=SHARING_TOLERANCE):
-    """Events whose simulated step differs from the charge equations by more than the tolerance."""
+def step_error(simulated, predicted, scale):
+    """Simulated step less predicted, as a share of scale, negative where the step falls short."""
+    return (simulated - predicted) / scale * (1 if predicted > 0 else -1)
+
+
+def sharing_errors(steps, tolerance=SHARING_TOLERANCE, scales=None):
+    """Events whose simulated step differs from the charge equations by more than the tolerance.
+
+    The error is a share of the step itself, or of the event's scale where one
+    is given: a change between two runs is judged against the larger of its
+    two steps, since the tolerance is a share of each step.
+    """
     failed = []
     for event, (simulated, predicted) in steps.items():
-        if not (math.isfinite(simulated) and math.isfinite(predicted)) or predicted == 0:
+        scale = abs(predicted) if scales is None else scales.get(event, 0.0)
+        if not (math.isfinite(simulated) and math.isfinite(predicted)) or predicted == 0 or not scale > 0:
             raise BenchError("charge sharing, %s: no step to compare" % event)
-        error = simulated / predicted - 1
+        error = step_error(simulated, predicted, scale)
         if abs(error) > tolerance:
             failed.append((event, error))
     return failed
@@ -1070,14 +1081,16 @@ def extract(paths, settings, netlist_text):
     failed = []
     for first, second in SHARING_PAIRS:
         changes = step_changes(steps[first], steps[second])
+        scales = {event: max(abs(steps[first][event][1]), abs(steps[second][event][1])) for event in changes}
         for event, (simulated, predicted) in changes.items():
             progress("charge sharing, %s less %s step, %s: %.4f mV simulated, %.4f mV from the charge equations "
-                     "(%+.2f %%)" % (first, second, labels[event], simulated * 1e3, predicted * 1e3,
-                                     100 * (simulated / predicted - 1)))
-        failed += ["%s less %s step, %s %+.2f %%" % (first, second, labels[event], 100 * error)
-                   for event, error in sharing_errors(changes)]
+                     "(%+.2f %% of the larger step)" % (first, second, labels[event], simulated * 1e3,
+                                                        predicted * 1e3,
+                                                        100 * step_error(simulated, predicted, scales[event])))
+        failed += ["%s less %s step, %s %+.2f %% of the larger step" % (first, second, labels[event], 100 * error)
+                   for event, error in sharing_errors(changes, scales=scales)]
     if failed:
-        raise BenchError("charge sharing differs from the charge equations by more than %g %%: %s"
+        raise BenchError("charge sharing differs from the charge equations by more than %g %% of a step: %s"
                          % (100 * SHARING_TOLERANCE, "; ".join(failed)))
     for side in SIDES:
         progress("side %s loaded ratios with Cr2's transfer: Cr2/C1 %.5f, Cr2/C2 %.5f, Cr3/C3 %.5f"

@@ -273,6 +273,15 @@ class Transfer(unittest.TestCase):
         with self.assertRaises(model.BenchError):
             model.sharing_errors({"shared": (1.0, 0.0)})
 
+    def test_change_judged_against_its_steps(self):
+        print("sharing check: a change between runs is judged as a share of the larger step")
+        changes = {"shared": (0.995, 1.0)}
+        self.assertEqual(model.sharing_errors(changes, scales={"shared": 2.5}), [])
+        failed = model.sharing_errors(changes, scales={"shared": 0.5})
+        self.assertAlmostEqual(failed[0][1], -0.01)
+        with self.assertRaises(model.BenchError):
+            model.sharing_errors(changes, scales={})
+
 
 class Latch(unittest.TestCase):
     def text(self, valid=(1.8, 1.8), d=(1.8, 1.8), db=(0.0, 0.0)):
