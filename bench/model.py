@@ -1,6 +1,7 @@
 """Model parameters and agreement."""
 
 import argparse
+import itertools
 import json
 import math
 import os
@@ -8,6 +9,8 @@ import re
 import resource
 import subprocess
 import sys
+
+import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import trim_search  # noqa: E402
@@ -473,14 +476,78 @@ def charge_probe(values, side):
 
 
 # Each run: switches closed, output, band
-# Comparator noise starts at 10 kHz, because slower noise hardly moves within
-# an 18 us frame and acts as offset there.
+# The chain runs read the three groups that JN and P2 leave at the handoff,
+# where P1 stays closed and the plates sit on the references. The comparator
+# counts from 1 Hz, because its slow noise changes from frame to frame and no
+# trim removes it.
+CHAIN_CLOSED = ("jn", "p1", "p2", "enhi") + ALL_HIGH + TRIM_MIDDLE
 NOISE_RUNS = (
     ("reset", ("rst", "smp", "jn", "p1", "p2"), "v(q_reset)", "1k", "1T"),
     ("cr2", ("rst", "smp", "jn", "p1"), "v(q_cr2)", "1k", "1T"),
     ("cr3", ("rst", "smp", "jn", "p1"), "v(q_cr3)", "1k", "1T"),
-    ("comparator", ("enhi", "p1") + ALL_HIGH + TRIM_MIDDLE, "v(xcmp.o3p,xcmp.o3n)", "10k", "10G"),
+    ("chain12", CHAIN_CLOSED, "v(q_chain12)", "1k", "1T"),
+    ("chain23", CHAIN_CLOSED, "v(q_chain23)", "1k", "1T"),
+    ("chain13", CHAIN_CLOSED, "v(q_chain13)", "1k", "1T"),
+    ("comparator", ("enhi", "p1") + ALL_HIGH + TRIM_MIDDLE, "v(xcmp.o3p,xcmp.o3n)", "1", "10G"),
 )
+COMPARATOR_MARK = "comparator_noise_follows"
+SPECTRUM_FILE = "comparator_spectrum.txt"
+CHAIN_STEPS = {"chain12": (1, -1, 0), "chain23": (0, 1, -1), "chain13": (1, 0, -1)}
+
+
+def chain_groups(values, side):
+    """Ground capacitance of node 1 with Cr2, node 2 with Cr3, and node 3, and C3F between the last two."""
+    def capacitance(*names):
+        return sum(values["%s_%s" % (name, side)] for name in names)
+
+    return (c1_total(values, side) + capacitance("c1_par", "cr2"), capacitance("c2", "c2_par", "cr3"),
+            capacitance("c3g", "c3_par"), capacitance("c3f"))
+
+
+def group_probes(values, side):
+    """Each group's charge as the voltage it leaves on the groups with the plates at rest.
+
+    Node 1's charge is taken against its plates, whose selectors keep
+    driving them after the chain opens, so their noise is not frozen here.
+    """
+    def capacitance(*names):
+        return sum(values["%s_%s" % (name, side)] for name in names)
+
+    group1, group2, group3, coupling = chain_groups(values, side)
+    node1 = {"n1": (c1_total(values, side) + capacitance("c1_par")) / group1, "r2": values["cr2_" + side] / group1}
+    for segment in range(len(SEGMENT_UNITS)):
+        node1["b%d" % segment] = -values["c1_%d_%s" % (segment, side)] / group1
+
+    # Charges of nodes 2 and 3 with C3F, then the inverse of their block
+    charge2 = {"n2": capacitance("c2", "c2_par") + coupling, "r3": values["cr3_" + side], "n3": -coupling}
+    charge3 = {"n3": group3 + coupling, "n2": -coupling}
+    det = (group2 + coupling) * (group3 + coupling) - coupling * coupling
+    node2, node3 = {}, {}
+    for node in ("n2", "r3", "n3"):
+        first, second = charge2.get(node, 0.0), charge3.get(node, 0.0)
+        node2[node] = ((group3 + coupling) * first + coupling * second) / det
+        node3[node] = (coupling * first + (group2 + coupling) * second) / det
+
+    def expression(weights):
+        terms = ["%.9g*v(%s%s)" % (weight, node, side) for node, weight in weights.items() if weight != 0.0]
+        return "(" + " + ".join(terms).replace("+ -", "- ") + ")"
+
+    return [expression(weights) for weights in (node1, node2, node3)]
+
+
+def chain_kt_v(values, temperature_c, name):
+    """Differential rms of a group step from kT and the groups' capacitances with C3F."""
+    step = CHAIN_STEPS[name]
+    variance = 0.0
+    for side in SIDES:
+        group1, group2, group3, coupling = chain_groups(values, side)
+
+        # Invert the node-2 and node-3 block with its coupling
+        a, b, d = group2 + coupling, -coupling, group3 + coupling
+        det = a * d - b * b
+        inverse = ((1 / group1, 0.0, 0.0), (0.0, d / det, -b / det), (0.0, -b / det, a / det))
+        variance += kt(temperature_c) * sum(step[i] * inverse[i][j] * step[j] for i in range(3) for j in range(3))
+    return math.sqrt(variance)
 
 
 def noise_deck(paths, vdd, vrefp, vrefn, vcm, network, used, values):
@@ -499,6 +566,11 @@ def noise_deck(paths, vdd, vrefp, vrefn, vcm, network, used, values):
     lines.append("b_q_reset q_reset 0 v = (%s) - (%s)" % (charge_probe(values, "p"), charge_probe(values, "n")))
     lines.append("b_q_cr2 q_cr2 0 v = v(r2p) - v(n1p) - v(r2n) + v(n1n)")
     lines.append("b_q_cr3 q_cr3 0 v = v(r3p) - v(n2p) - v(r3n) + v(n2n)")
+    groups = {side: group_probes(values, side) for side in SIDES}
+    for name, step in CHAIN_STEPS.items():
+        first, second = (index for index, weight in enumerate(step) if weight)
+        lines.append("b_q_%s q_%s 0 v = %s - %s - %s + %s" % (name, name, groups["p"][first], groups["p"][second],
+                                                               groups["n"][first], groups["n"][second]))
     lines += control_sources(used, NOISE_RUNS[0][1], vdd)
     lines += network
 
@@ -506,11 +578,15 @@ def noise_deck(paths, vdd, vrefp, vrefn, vcm, network, used, values):
     control = [".control", "set num_threads=1"]
     for name, high, output, start, stop in NOISE_RUNS:
         control += alter_controls(used, high, vdd)
+        if name == "comparator":
+            control.append("echo %s" % COMPARATOR_MARK)
         control.append("noise %s v_keep3p dec 20 %s %s 1" % (output, start, stop))
         if name == "comparator":
             control.append("print all")
         control.append("let noise_%s = onoise_total" % name)
         control.append("print noise_%s" % name)
+        if name == "comparator":
+            control += ["setplot previous", "wrdata %s onoise_spectrum" % SPECTRUM_FILE]
     control += ["alter @v_keep3p[acmag] = 1", "alter @v_keep3n[acmag] = 1", "alter @v_keep3n[acphase] = 180",
                 "ac lin 1 %g %g" % (GAIN_HZ, GAIN_HZ),
                 "let comparator_gain = mag(v(xcmp.o3p)-v(xcmp.o3n))/mag(v(n3p)-v(n3n))",
@@ -547,12 +623,136 @@ def kt(temperature_c):
     return BOLTZMANN * (temperature_c + 273.15)
 
 
-def noise_values(text, values, temperature_c, instances):
-    found = read_values(text, ("noise_reset", "noise_cr2", "noise_cr3", "noise_comparator",
-                               "comparator_gain"))
+# Comparator noise at the strobe instants
+# The model draws a part held for the frame, three first-order parts with
+# corners a decade apart, and a part at each decision. Their sizes are fitted
+# to the autocorrelation of the spectrum sampled every strobe, with their
+# powers summing to the whole spectrum's, so no band counts twice.
+STROBE_PERIOD_S = 125e-9
+FRAME_STROBES = 144
+BAND_CORNERS_HZ = (1e4, 1e5, 1e6)
+COMPARATOR_PARTS = ("noise_comparator_frame_v", "noise_comparator_10khz_v", "noise_comparator_100khz_v",
+                    "noise_comparator_1mhz_v", "noise_comparator_v")
+# Above this the spectrum adds to the first lag alone
+WHITE_ABOVE_HZ = 50e6
+SPECTRUM_POINTS_PER_CYCLE = 16
+
+
+def parse_spectrum(text):
+    """Frequency and density columns of wrdata; too few, unordered or garbled rows raise."""
+    frequency, density = [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or not all(re.fullmatch(NUMBER, field) for field in fields):
+            raise BenchError("comparator spectrum line %d is not two numbers: %r" % (number, line))
+        frequency.append(float(fields[0]))
+        density.append(float(fields[1]))
+    if len(frequency) < 40:
+        raise BenchError("the comparator spectrum has %d points" % len(frequency))
+    if any(b <= a for a, b in zip(frequency, frequency[1:])) or not all(value > 0 for value in density):
+        raise BenchError("the comparator spectrum is not rising in frequency with positive densities")
+    return frequency, density
+
+
+def band_power(frequency, power, low, high):
+    """Integral of a power density between low and high, a power law between points."""
+    total = 0.0
+    for index in range(len(frequency) - 1):
+        f0, f1 = frequency[index], frequency[index + 1]
+        a, b = max(f0, low), min(f1, high)
+        if b <= a:
+            continue
+        slope = math.log(power[index + 1] / power[index]) / math.log(f1 / f0)
+        start = power[index] * (a / f0) ** slope
+        if abs(slope + 1) < 1e-9:
+            total += start * a * math.log(b / a)
+        else:
+            total += start * a / (slope + 1) * ((b / a) ** (slope + 1) - 1)
+    return total
+
+
+def strobe_autocorrelation(frequency, power, lags=FRAME_STROBES, period=STROBE_PERIOD_S):
+    """Autocorrelation of the density sampled every strobe, lag 0 to lags - 1.
+
+    Below WHITE_ABOVE_HZ each log interval is cut finely enough to follow the
+    cosine of the longest lag; above it the power goes to lag 0 alone.
+    """
+    log_frequency, log_power = numpy.log(frequency), numpy.log(power)
+    centres, weights = [], []
+    for index in range(len(frequency) - 1):
+        low, high = frequency[index], min(frequency[index + 1], WHITE_ABOVE_HZ)
+        if low >= WHITE_ABOVE_HZ:
+            break
+        count = max(8, int(math.ceil((high - low) * lags * period * SPECTRUM_POINTS_PER_CYCLE)))
+        edges = numpy.exp(numpy.linspace(math.log(low), math.log(high), count + 1))
+        middle = numpy.sqrt(edges[:-1] * edges[1:])
+        centres.append(middle)
+        weights.append(numpy.diff(edges) * numpy.exp(numpy.interp(numpy.log(middle), log_frequency, log_power)))
+    centres, weights = numpy.concatenate(centres), numpy.concatenate(weights)
+    result = [float(numpy.sum(weights * numpy.cos(2 * math.pi * centres * lag * period))) for lag in range(lags)]
+    result[0] += band_power(frequency, power, WHITE_ABOVE_HZ, frequency[-1])
+    return result
+
+
+def split_comparator(autocorrelation, period=STROBE_PERIOD_S):
+    """Powers of the model's comparator parts that best give this autocorrelation.
+
+    Non-negative least squares by trying every subset of the five parts, with
+    lag 0 weighted so that the powers sum to the whole.
+    """
+    lags = numpy.arange(len(autocorrelation))
+    columns = [numpy.ones(len(lags))]
+    columns += [numpy.exp(-2 * math.pi * corner * period) ** lags for corner in BAND_CORNERS_HZ]
+    columns.append((lags == 0).astype(float))
+    matrix = numpy.array(columns).T
+    target = numpy.array(autocorrelation)
+    weight = numpy.ones(len(lags))
+    weight[0] = 1e3
+    best = None
+    for size in range(1, len(columns) + 1):
+        for subset in itertools.combinations(range(len(columns)), size):
+            solution = numpy.linalg.lstsq(matrix[:, subset] * weight[:, None], target * weight, rcond=None)[0]
+            if (solution < 0).any():
+                continue
+            powers = numpy.zeros(len(columns))
+            powers[list(subset)] = solution
+            error = float(numpy.max(numpy.abs(matrix @ powers - target)))
+            if best is None or error < best[1]:
+                best = (powers, error)
+    if best is None:
+        raise BenchError("no non-negative split fits the comparator's autocorrelation")
+    return [float(value) for value in best[0]], best[1]
+
+
+def comparator_split(spectrum_text, output_total, gain):
+    """The model's comparator parts at node 3, in V rms, and a summary of the split."""
+    frequency, density = parse_spectrum(spectrum_text)
+    power = [(value / gain) ** 2 for value in density]
+    whole = band_power(frequency, power, frequency[0], frequency[-1])
+    if abs(math.sqrt(whole) * gain / output_total - 1) > 0.02:
+        raise BenchError("the comparator spectrum integrates to %.4g V, .noise gives %.4g V"
+                         % (math.sqrt(whole) * gain, output_total))
+    autocorrelation = strobe_autocorrelation(frequency, power)
+    powers, error = split_comparator(autocorrelation)
+    if abs(sum(powers) / autocorrelation[0] - 1) > 1e-3:
+        raise BenchError("the comparator parts hold %.4f of the spectrum's power" % (sum(powers) / autocorrelation[0]))
+    parts = {name: math.sqrt(value) for name, value in zip(COMPARATOR_PARTS, powers)}
+    summary = {"whole": math.sqrt(autocorrelation[0]), "from_10khz": math.sqrt(band_power(frequency, power, 1e4,
+                                                                                             frequency[-1])),
+               "fit_error": error, "lag1": autocorrelation[1] / autocorrelation[0]}
+    return parts, summary
+
+
+def noise_values(text, spectrum_text, values, temperature_c, instances):
+    names = tuple("noise_" + run[0] for run in NOISE_RUNS) + ("comparator_gain",)
+    found = read_values(text, names)
     if not found["comparator_gain"] > 10:
         raise BenchError("the preamplifier gain at node 3 is %.3g" % found["comparator_gain"])
-    shares, devices = resistor_shares(text.split("noise_cr3 =")[-1], instances)
+    if COMPARATOR_MARK not in text:
+        raise BenchError("the noise log has no comparator run")
+    shares, devices = resistor_shares(text.split(COMPARATOR_MARK)[-1], instances)
     print("poly resistors: %d in the comparator, %s of its output noise power"
           % (devices, ", ".join("%.3g %% from %s" % (100 * share, group) for group, share in sorted(shares.items()))),
           file=sys.stderr, flush=True)
@@ -567,11 +767,28 @@ def noise_values(text, values, temperature_c, instances):
         print("noise %s %.2f uV rms differential, %.3f of sqrt(2kT/C)"
               % (name, found["noise_" + name] * 1e6, found["noise_" + name] / math.sqrt(2 * energy / capacitance)),
               file=sys.stderr, flush=True)
-    comparator = found["noise_comparator"] / found["comparator_gain"]
-    print("comparator %.2f uV rms at node 3, preamplifier gain %.1f"
-          % (comparator * 1e6, found["comparator_gain"]), file=sys.stderr, flush=True)
-    return {"noise_reset_v": found["noise_reset"], "noise_cr2_v": found["noise_cr2"],
-            "noise_cr3_v": found["noise_cr3"], "noise_comparator_v": comparator}
+    for name in CHAIN_STEPS:
+        print("noise %s %.2f uV rms differential, %.3f of kT/C between its groups"
+              % (name, found["noise_" + name] * 1e6, found["noise_" + name] / chain_kt_v(values, temperature_c, name)),
+              file=sys.stderr, flush=True)
+    chain = [found["noise_" + name] for name in CHAIN_STEPS]
+    if not abs(chain[0] - chain[1]) <= chain[2] <= chain[0] + chain[1]:
+        raise BenchError("the chain figures %.4g, %.4g and %.4g V fit no covariance" % tuple(chain))
+
+    # Split the comparator's noise for the model
+    parts, summary = comparator_split(spectrum_text, found["noise_comparator"], found["comparator_gain"])
+    print("comparator noise at node 3 from 1 Hz: %.2f uV rms (%.2f uV from 10 kHz), preamplifier gain %.1f, "
+          "decisions correlated %.3f from one strobe to the next"
+          % (summary["whole"] * 1e6, summary["from_10khz"] * 1e6, found["comparator_gain"], summary["lag1"]))
+    print("comparator split: held for the frame %.2f uV, carried between strobes with corners at 10 kHz %.2f uV, "
+          "100 kHz %.2f uV and 1 MHz %.2f uV, drawn at each decision %.2f uV; these match the autocorrelation of "
+          "the strobe samples over %d strobes within %.1f uV^2"
+          % (tuple(parts[name] * 1e6 for name in COMPARATOR_PARTS) + (FRAME_STROBES, summary["fit_error"] * 1e12)))
+    result = {"noise_reset_v": found["noise_reset"], "noise_cr2_v": found["noise_cr2"],
+              "noise_cr3_v": found["noise_cr3"]}
+    result.update({"noise_%s_v" % name: found["noise_" + name] for name in CHAIN_STEPS})
+    result.update(parts)
+    return result
 
 
 # Comparator offset
@@ -782,7 +999,8 @@ PARAM_ORDER = (("temperature_c", "vrefp", "vrefn", "vcm", "seed")
                + tuple("%s_%s" % (name, side) for side in SIDES for name in
                        tuple("c1_%d" % segment for segment in range(8))
                        + ("c1_par", "c2", "c2_par", "c3f", "c3g", "c3_par", "cr2", "cr3"))
-               + ("offset_v", "trim_step_v", "noise_reset_v", "noise_cr2_v", "noise_cr3_v", "noise_comparator_v"))
+               + ("offset_v", "trim_step_v", "noise_reset_v", "noise_cr2_v", "noise_cr3_v",
+                  "noise_chain12_v", "noise_chain23_v", "noise_chain13_v") + COMPARATOR_PARTS)
 
 
 def format_params(values, header):
@@ -822,6 +1040,35 @@ def run_runner(runner, arguments, names, what):
     if result.returncode != 0:
         raise BenchError("%s: the model runner exited with %d" % (what, result.returncode))
     return read_values(result.stdout, names)
+
+
+# Model noise runs: conversions at each of the runner's inputs
+NOISE_FRAMES = 2000
+SAMPLED_NOISE_FRAMES = 1000
+NOISE_SOURCES = ("reset", "chain", "cr2", "cr3", "comparator")
+
+
+def run_noise(runner, params_path, folder, build, frames, parts):
+    """The runner's pooled noise; its lines by input and its parts go to the bench's output."""
+    arguments = ["noise", "--params", params_path, "--out", os.path.join(folder, "noise"), "--build", build,
+                 "--frames", str(frames)] + (["--parts"] if parts else [])
+    result = subprocess.run([sys.executable, runner] + arguments, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                            text=True)
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        raise BenchError("model noise: the model runner exited with %d" % result.returncode)
+    names = ("noise_uv", "noise_upper_uv") + (tuple("noise_%s_uv" % source for source in NOISE_SOURCES)
+                                             if parts else ())
+    found = read_values(result.stdout, names)
+    inputs = re.findall(r"(?m)^input .*$", result.stdout)
+    if not inputs:
+        raise BenchError("model noise: the runner printed no input's rms")
+    print("noise: every source from .noise at this corner, the comparator from 1 Hz, drawn per switching event "
+          "and strobe; rms of the code about each input's mean, pooled")
+    for line in inputs:
+        print("noise " + line)
+    print("noise pooled %.2f uV rms, 95 %% upper bound %.2f uV rms" % (found["noise_uv"], found["noise_upper_uv"]))
+    return found
 
 
 def cpu_seconds():
@@ -865,11 +1112,16 @@ def extract(paths, settings, netlist_text):
 
     # Measure the switch and comparator noise
     network, used = loop_network(netlist_text)
+    spectrum_path = os.path.join(paths["folder"], SPECTRUM_FILE)
+    if os.path.exists(spectrum_path):
+        os.remove(spectrum_path)
     text = run_ngspice(paths["folder"], "model_noise",
                        noise_deck(paths, vdd, vrefp, vrefn, vcm, network, used, values), "noise deck")
     with open(paths["cells"]) as handle:
         instances = comparator_instances(handle.read())
-    values.update(noise_values(text, values, settings["temperature_c"], instances))
+    with open(spectrum_path) as handle:
+        spectrum = handle.read()
+    values.update(noise_values(text, spectrum, values, settings["temperature_c"], instances))
     progress("noise: %.1f s of CPU so far" % cpu_seconds())
 
     # Find the comparator threshold at TRIM 7, 8 and 9
@@ -919,13 +1171,13 @@ def main(argv=None):
              "script": os.path.abspath(__file__),
              "folder": folder}
     settings = settings_from_environment(os.environ)
-    # A sampled run serves the INL row alone, even when an input is set
+    # A sampled run serves the INL and noise_corners rows alone, even when an input is set
     if settings["sampled"]:
-        kind = "INL with mismatch sample %d" % settings["seed"]
+        kind = "INL and noise with mismatch sample %d" % settings["seed"]
     elif settings["vin"] is not None:
         kind = "agreement at vin = %g V" % settings["vin"]
     else:
-        kind = "noise"
+        kind = "noise and its parts"
     progress("model bench at %s: %s" % (settings["corner"], kind))
     with open(args.netlist) as handle:
         netlist_text = handle.read()
@@ -969,13 +1221,15 @@ def main(argv=None):
                                          "--out", os.path.join(folder, "inl"), "--build", build], names, "model INL")
         for name in names:
             print("%s = %.6g" % (name, found[name]))
+
+        # Pool the noise of this sample, the total alone
+        found = run_noise(args.runner, params_path, folder, build, SAMPLED_NOISE_FRAMES, False)
+        print("noise_sampled_uv = %.6g" % found["noise_uv"])
+        print("noise_sampled_upper_uv = %.6g" % found["noise_upper_uv"])
     else:
-        # Run the model's repeated conversions with each noise source
-        names = ("noise_uv", "noise_reset_uv", "noise_cr_uv", "noise_comparator_uv")
-        found = run_runner(args.runner, ["noise", "--params", params_path, "--out", os.path.join(folder, "noise"),
-                                         "--build", build], names, "model noise")
-        print("noise is an estimate from .noise of each switch and the comparator, applied in the model")
-        for name in names:
+        # Run the model's repeated conversions, then again without each source
+        found = run_noise(args.runner, params_path, folder, build, NOISE_FRAMES, True)
+        for name in ("noise_uv", "noise_upper_uv") + tuple("noise_%s_uv" % source for source in NOISE_SOURCES):
             print("%s = %.6g" % (name, found[name]))
     progress("model bench: %.1f s of CPU" % cpu_seconds())
     return 0

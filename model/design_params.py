@@ -36,8 +36,13 @@ SWITCHES_NODE3 = 4e-15
 SWITCHES_CR = 3e-15
 COMPARATOR_INPUT = 0.21e-12
 
-# Comparator noise at node 3 from the preamplifier's .noise, worst corner
-COMPARATOR_NOISE_V = 73e-6
+# Comparator noise at node 3 from the preamplifier's .noise, worst corner, from 1 Hz
+COMPARATOR_NOISE_V = 76e-6
+
+# Shares of its power in the model's parts, from the split at ss_100C_1v70
+COMPARATOR_SHARES = {"noise_comparator_frame_v": 0.060, "noise_comparator_10khz_v": 0.051,
+                     "noise_comparator_100khz_v": 0.056, "noise_comparator_1mhz_v": 0.089,
+                     "noise_comparator_v": 0.744}
 TRIM_STEP_V = 1.25e-3
 
 
@@ -79,8 +84,34 @@ def estimate(c2_units=56, c3_units=24, c3f_units=5, cr2_units=1, cr3_units=1, ca
     values["noise_reset_v"] = math.sqrt(2 * kt / joined)
     values["noise_cr2_v"] = math.sqrt(2 * kt / values["cr2_p"])
     values["noise_cr3_v"] = math.sqrt(2 * kt / values["cr3_p"])
-    values["noise_comparator_v"] = comparator_noise_v
+    values.update(chain_noise(values, kt))
+    for name, share in COMPARATOR_SHARES.items():
+        values[name] = comparator_noise_v * math.sqrt(share)
     return values
+
+
+def chain_noise(values, kt):
+    """kT/C between the groups that the chain's opening leaves, differential rms.
+
+    The groups are node 1 with Cr2, node 2 with Cr3, and node 3, coupled by C3F.
+    """
+    steps = {"noise_chain12_v": (1, -1, 0), "noise_chain23_v": (0, 1, -1), "noise_chain13_v": (1, 0, -1)}
+    variance = {name: 0.0 for name in steps}
+    for side in params.SIDES:
+        def cap(*names):
+            return sum(values["%s_%s" % (name, side)] for name in names)
+
+        group1 = cap(*("c1_%d" % segment for segment in range(len(C1_SEGMENT_UNITS)))) + cap("c1_par", "cr2")
+        group2 = cap("c2", "c2_par", "cr3")
+        group3 = cap("c3g", "c3_par")
+        coupling = cap("c3f")
+        inverse = numpy.linalg.inv(numpy.array([[group1, 0.0, 0.0],
+                                                [0.0, group2 + coupling, -coupling],
+                                                [0.0, -coupling, group3 + coupling]]))
+        for name, step in steps.items():
+            step = numpy.array(step, dtype=float)
+            variance[name] += kt * float(step @ inverse @ step)
+    return {name: math.sqrt(value) for name, value in variance.items()}
 
 
 def main(argv=None):

@@ -18,6 +18,8 @@ module eurza_model (
   localparam int N = 1;
   localparam int SEGMENTS = 8;
   localparam int INPUT_SEGMENTS = 6;
+  localparam int BANDS = 3;
+  localparam real STROBE_PERIOD_S = 125e-9;
 
   // Controller
   logic       d;
@@ -38,8 +40,16 @@ module eurza_model (
   real c1[2][SEGMENTS];
   real c1_par[2], c2[2], c2_par[2], c3f[2], c3g[2], c3_par[2], cr2[2], cr3[2];
   real offset_v, trim_step_v;
-  real noise_reset_v, noise_cr2_v, noise_cr3_v, noise_comparator_v;
+  real noise_reset_v, noise_cr2_v, noise_cr3_v;
+  real noise_chain12_v, noise_chain23_v, noise_chain13_v;
+  real noise_comparator_frame_v, noise_comparator_v;
+  real noise_comparator_band_v[BANDS];
   longint unsigned random_state;
+
+  // Comparator noise held for a frame and carried from strobe to strobe
+  real band_correlation[BANDS];
+  real comparator_frame, comparator_band[BANDS];
+  bit  frame_start;
 
   // Charge state, one network a side
   real v_node1[2], v_node2[2], v_node3[2], v_cr2[2], v_cr3[2];
@@ -71,6 +81,13 @@ module eurza_model (
     else if (name == "noise_reset_v") noise_reset_v = value;
     else if (name == "noise_cr2_v") noise_cr2_v = value;
     else if (name == "noise_cr3_v") noise_cr3_v = value;
+    else if (name == "noise_chain12_v") noise_chain12_v = value;
+    else if (name == "noise_chain23_v") noise_chain23_v = value;
+    else if (name == "noise_chain13_v") noise_chain13_v = value;
+    else if (name == "noise_comparator_frame_v") noise_comparator_frame_v = value;
+    else if (name == "noise_comparator_10khz_v") noise_comparator_band_v[0] = value;
+    else if (name == "noise_comparator_100khz_v") noise_comparator_band_v[1] = value;
+    else if (name == "noise_comparator_1mhz_v") noise_comparator_band_v[2] = value;
     else if (name == "noise_comparator_v") noise_comparator_v = value;
     else begin
 
@@ -100,7 +117,7 @@ module eurza_model (
     return 1;
   endfunction
 
-  localparam int PARAM_COUNT = 11 + 2 * (SEGMENTS + 8);
+  localparam int PARAM_COUNT = 18 + 2 * (SEGMENTS + 8);
 
   function automatic bit is_number(input string text);
     byte character;
@@ -159,6 +176,11 @@ module eurza_model (
     $fclose(fd);
     if (found != PARAM_COUNT)
       fail($sformatf("%s gives %0d of the %0d parameters", path, found, PARAM_COUNT));
+    if (noise_chain13_v > noise_chain12_v + noise_chain23_v ||
+        noise_chain13_v < noise_chain12_v - noise_chain23_v ||
+        noise_chain13_v < noise_chain23_v - noise_chain12_v)
+      fail($sformatf("%s: the chain figures %g, %g and %g V are not those of one covariance", path,
+                     noise_chain12_v, noise_chain23_v, noise_chain13_v));
     $display("eurza_model: parameters from %s at %0.1f C", path, temperature_c);
   endtask
 
@@ -170,12 +192,12 @@ module eurza_model (
     return (real'((random_state * 64'h2545F4914F6CDD1D) >> 11) + 0.5) / 9007199254740992.0;
   endfunction
 
-  function automatic real gaussian(input real sigma);
+  // Every draw is made whatever its size, so a source set to zero leaves
+  // every other source's draws where they were.
+  function automatic real normal();
     real radius;
-    if (sigma == 0.0)
-      return 0.0;
     radius = $sqrt(-2.0 * $ln(uniform()));
-    return sigma * radius * $cos(6.283185307179586 * uniform());
+    return radius * $cos(6.283185307179586 * uniform());
   endfunction
 
   // Capacitance sums
@@ -281,8 +303,8 @@ module eurza_model (
   // Each draw leaves its charge on the Cr and takes it from the node it left.
   task automatic open_p1_noise(input int s);
     real n2, n3, q2, q3;
-    n2 = gaussian(noise_cr2_v / $sqrt(2.0));
-    n3 = gaussian(noise_cr3_v / $sqrt(2.0));
+    n2 = noise_cr2_v / $sqrt(2.0) * normal();
+    n3 = noise_cr3_v / $sqrt(2.0) * normal();
     v_cr2[s] += n2;
     v_node1[s] -= n2 * cr2[s] / c_node1_total(s);
     v_cr3[s] += n3;
@@ -293,8 +315,8 @@ module eurza_model (
 
   task automatic open_p2_noise(input int s);
     real n2, n3, q2, q3;
-    n2 = gaussian(noise_cr2_v / $sqrt(2.0));
-    n3 = gaussian(noise_cr3_v / $sqrt(2.0));
+    n2 = noise_cr2_v / $sqrt(2.0) * normal();
+    n3 = noise_cr3_v / $sqrt(2.0) * normal();
     v_cr2[s] += n2;
     v_cr3[s] += n3;
     q2 = q_node2(s) - n2 * cr2[s];
@@ -302,17 +324,71 @@ module eurza_model (
     solve_node2_node3(s, c2[s] + c2_par[s], c3g[s] + c3_par[s], q2, q3);
   endtask
 
+  // kT/C of the chain as JN and P2 open at the handoff
+  // P1 stays closed, so Cr2 goes with node 1 and Cr3 with node 2. The draws
+  // are the voltage steps between these groups, with the covariance of the
+  // three .noise figures, and they move no charge off the joined network.
+  task automatic open_chain_noise(input int s);
+    real z12, z23, sigma12, sigma23, covariance, lower, step12, step23;
+    real group1, group2, group3, delta1, delta2, delta3;
+    z12 = normal();
+    z23 = normal();
+    sigma12 = noise_chain12_v / $sqrt(2.0);
+    sigma23 = noise_chain23_v / $sqrt(2.0);
+    covariance = (noise_chain13_v ** 2 - noise_chain12_v ** 2 - noise_chain23_v ** 2) / 4.0;
+    lower = sigma12 > 0.0 ? covariance / sigma12 : 0.0;
+    step12 = sigma12 * z12;
+    step23 = lower * z12 + $sqrt(sigma23 ** 2 - lower ** 2 > 0.0 ? sigma23 ** 2 - lower ** 2 : 0.0) * z23;
+    group1 = c_node1_total(s) + cr2[s];
+    group2 = c2[s] + c2_par[s] + cr3[s];
+    group3 = c3g[s] + c3_par[s];
+    delta1 = (group2 * step12 + group3 * (step12 + step23)) / (group1 + group2 + group3);
+    delta2 = delta1 - step12;
+    delta3 = delta2 - step23;
+    v_node1[s] += delta1;
+    v_cr2[s] += delta1;
+    v_node2[s] += delta2;
+    v_cr3[s] += delta2;
+    v_node3[s] += delta3;
+  endtask
+
   // Comparator at node 3
   // Its inputs are crossed (N3N on INP), so D = 1 when v3n - v3p is above the
   // threshold, and a higher TRIM lowers the threshold as in the trim search.
+  // Its noise is a part held for the frame, three first-order parts carried
+  // from strobe to strobe and a part drawn at each decision. The held and
+  // carried parts are drawn afresh at the frame's first decision, because
+  // noise that outlasts a frame still differs from one frame to the next.
   function automatic logic strobe();
-    real threshold;
-    threshold = offset_v - (real'(trim_q) - 8.0) * trim_step_v + gaussian(noise_comparator_v);
+    real threshold, noise, held;
+    held = noise_comparator_frame_v * normal();
+    if (frame_start)
+      comparator_frame = held;
+    for (int band = 0; band < BANDS; band++) begin
+      noise = noise_comparator_band_v[band] * normal();
+      if (frame_start)
+        comparator_band[band] = noise;
+      else
+        comparator_band[band] = band_correlation[band] * comparator_band[band]
+                                + $sqrt(1.0 - band_correlation[band] ** 2) * noise;
+    end
+    frame_start = 1'b0;
+    noise = comparator_frame + noise_comparator_v * normal();
+    for (int band = 0; band < BANDS; band++)
+      noise += comparator_band[band];
+    threshold = offset_v - (real'(trim_q) - 8.0) * trim_step_v + noise;
     return (v_node3[N] - v_node3[P]) > threshold;
   endfunction
 
   initial begin
     read_params();
+    band_correlation[0] = $exp(-6.283185307179586 * 1e4 * STROBE_PERIOD_S);
+    band_correlation[1] = $exp(-6.283185307179586 * 1e5 * STROBE_PERIOD_S);
+    band_correlation[2] = $exp(-6.283185307179586 * 1e6 * STROBE_PERIOD_S);
+    comparator_frame = 0.0;
+    for (int band = 0; band < BANDS; band++)
+      comparator_band[band] = 0.0;
+    frame_start = 1'b1;
     d = 1'b0;
     sampling = 1'b1;
     joined = 1'b1;
@@ -351,17 +427,20 @@ module eurza_model (
       if (sampling) begin
         for (int s = 0; s < 2; s++) begin
           track_input(s, vin_held);
-          set_joined(s, vrefp + gaussian(noise_reset_v / $sqrt(2.0)));
+          set_joined(s, vrefp + noise_reset_v / $sqrt(2.0) * normal());
           move_plates(s, plate_bits);
         end
         sampling = 1'b0;
+        frame_start = 1'b1;
       end
 
       // Open the chain and P2 at the handoff
+      // Their kT/C is one draw a side between the three groups, which already
+      // holds what P2 leaves on Cr2 and Cr3 here.
       if (joined && join_chain === 1'b0) begin
         joined = 1'b0;
         for (int s = 0; s < 2; s++)
-          open_p2_noise(s);
+          open_chain_noise(s);
       end
 
       // Share through P1, then open it

@@ -1,6 +1,7 @@
 """Model figures: INL, noise and the trim pick."""
 
 import math
+import statistics
 
 FULL_SCALE_V = 1.8
 CODES_14 = 16384
@@ -80,6 +81,62 @@ def rms_noise_v(codes):
         raise MeasureError("noise needs at least two conversions, not %d" % count)
     mean = sum(codes) / count
     return math.sqrt(sum((code - mean) ** 2 for code in codes) / (count - 1)) * CODE_V
+
+
+def pooled_noise_v(codes_by_input):
+    """Rms of every code about its own input's mean, in volts, and its degrees of freedom."""
+    if not codes_by_input:
+        raise MeasureError("no inputs")
+    squares = 0.0
+    count = 0
+    for vin, codes in codes_by_input.items():
+        if len(codes) < 2:
+            raise MeasureError("input %g has %d conversions, not at least two" % (vin, len(codes)))
+        mean = sum(codes) / len(codes)
+        squares += sum((code - mean) ** 2 for code in codes)
+        count += len(codes)
+    freedom = count - len(codes_by_input)
+    return math.sqrt(squares / freedom) * CODE_V, freedom
+
+
+def chi_square_quantile(probability, freedom):
+    """Wilson-Hilferty approximation, within 0.1 % from 30 degrees of freedom up."""
+    if not 0 < probability < 1 or freedom < 1:
+        raise MeasureError("no chi-square quantile for p = %g and %d degrees of freedom" % (probability, freedom))
+    normal = statistics.NormalDist().inv_cdf(probability)
+    scale = 2.0 / (9.0 * freedom)
+    return freedom * (1.0 - scale + normal * math.sqrt(scale)) ** 3
+
+
+def rms_upper_bound(rms, freedom, confidence=0.95):
+    """One-sided upper confidence bound of an rms from its degrees of freedom."""
+    return rms * math.sqrt(freedom / chi_square_quantile(1.0 - confidence, freedom))
+
+
+def source_part(total, without):
+    """Root of the variance a source adds, negative when the total came out lower."""
+    difference = total * total - without * without
+    return math.copysign(math.sqrt(abs(difference)), difference)
+
+
+def variance_difference_error(first, second):
+    """Standard error, in V^2, of one run's variance less another's on the same draws.
+
+    Each conversion's squared distance from its own run's mean at that input is
+    paired with the same conversion in the other run.
+    """
+    if sorted(first) != sorted(second):
+        raise MeasureError("the two runs converted different inputs")
+    differences = []
+    for vin in first:
+        if len(first[vin]) != len(second[vin]) or len(first[vin]) < 2:
+            raise MeasureError("input %g has %d and %d conversions" % (vin, len(first[vin]), len(second[vin])))
+        mean_first = sum(first[vin]) / len(first[vin])
+        mean_second = sum(second[vin]) / len(second[vin])
+        differences += [(a - mean_first) ** 2 - (b - mean_second) ** 2 for a, b in zip(first[vin], second[vin])]
+    mean = sum(differences) / len(differences)
+    spread = sum((value - mean) ** 2 for value in differences) / (len(differences) - 1)
+    return math.sqrt(spread / len(differences)) * CODE_V ** 2
 
 
 def worst(figures):

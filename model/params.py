@@ -5,12 +5,22 @@ SEGMENTS = 8
 
 GLOBAL_NAMES = ("temperature_c", "vrefp", "vrefn", "vcm", "seed",
                 "offset_v", "trim_step_v",
-                "noise_reset_v", "noise_cr2_v", "noise_cr3_v", "noise_comparator_v")
+                "noise_reset_v", "noise_cr2_v", "noise_cr3_v",
+                "noise_chain12_v", "noise_chain23_v", "noise_chain13_v",
+                "noise_comparator_frame_v", "noise_comparator_10khz_v", "noise_comparator_100khz_v",
+                "noise_comparator_1mhz_v", "noise_comparator_v")
 SIDE_NAMES = tuple("c1_%d" % segment for segment in range(SEGMENTS)) + (
     "c1_par", "c2", "c2_par", "c3f", "c3g", "c3_par", "cr2", "cr3")
 
 NAMES = GLOBAL_NAMES + tuple("%s_%s" % (name, side) for name in SIDE_NAMES for side in SIDES)
-NOISE_NAMES = ("noise_reset_v", "noise_cr2_v", "noise_cr3_v", "noise_comparator_v")
+# Figures of each noise source
+SOURCES = {"reset": ("noise_reset_v",),
+           "chain": ("noise_chain12_v", "noise_chain23_v", "noise_chain13_v"),
+           "cr2": ("noise_cr2_v",),
+           "cr3": ("noise_cr3_v",),
+           "comparator": ("noise_comparator_frame_v", "noise_comparator_10khz_v", "noise_comparator_100khz_v",
+                          "noise_comparator_1mhz_v", "noise_comparator_v")}
+NOISE_NAMES = tuple(name for names in SOURCES.values() for name in names)
 
 
 class ParamsError(ValueError):
@@ -45,7 +55,18 @@ def parse(text, source="params"):
     for name in NAMES:
         if name.startswith("c") and name[1] in "123r" and values[name] < 0:
             raise ParamsError("%s: %s is negative" % (source, name))
+    for name in NOISE_NAMES:
+        if values[name] < 0:
+            raise ParamsError("%s: %s is negative" % (source, name))
+    check_chain(values, source)
     return values
+
+
+def check_chain(values, source="params"):
+    """The three chain figures must be the rms of x, y and x + y for some covariance."""
+    first, second, whole = (values[name] for name in SOURCES["chain"])
+    if not abs(first - second) <= whole <= first + second:
+        raise ParamsError("%s: chain noise %.4g, %.4g and %.4g V fit no covariance" % (source, first, second, whole))
 
 
 def read(path):
@@ -72,17 +93,30 @@ def write(path, values, header=()):
         handle.write(format_values(values, header))
 
 
+def source_names(source):
+    """Figures of a source; cr names both Cr openings."""
+    if source == "cr":
+        return SOURCES["cr2"] + SOURCES["cr3"]
+    if source not in SOURCES:
+        raise ParamsError("unknown noise source %r" % source)
+    return SOURCES[source]
+
+
 def with_noise(values, sources):
-    """Copy with only the named noise sources left on: reset, cr, comparator."""
-    keep = {"reset": ("noise_reset_v",), "cr": ("noise_cr2_v", "noise_cr3_v"),
-            "comparator": ("noise_comparator_v",)}
+    """Copy with only the named noise sources left on."""
     kept = set()
     for source in sources:
-        if source not in keep:
-            raise ParamsError("unknown noise source %r" % source)
-        kept.update(keep[source])
+        kept.update(source_names(source))
     copy = dict(values)
     for name in NOISE_NAMES:
         if name not in kept:
             copy[name] = 0.0
+    return copy
+
+
+def without(values, source):
+    """Copy with one noise source off; the model still makes its draws."""
+    copy = dict(values)
+    for name in source_names(source):
+        copy[name] = 0.0
     return copy

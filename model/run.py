@@ -23,9 +23,12 @@ VERILATOR_FLAGS = ["--binary", "--timing", "-sv", "-O3", "--build-jobs", "2", "-
 ICARUS_FLAGS = ["-g2012", "-Wno-timescale", "-s", TOP]
 
 INL_POINTS = 8192
-NOISE_INPUTS = (0.05, -0.3141)
-NOISE_FRAMES = 200
-NOISE_SOURCES = ("all", "reset", "cr", "comparator")
+
+# Sixteen inputs across the coarse step from 0 V, at least 500 conversions each
+COARSE_STEP_V = measure.FULL_SCALE_V / 32
+NOISE_INPUTS = tuple(round((index + 0.5) * COARSE_STEP_V / 16, 9) for index in range(16))
+NOISE_FRAMES = 500
+NOISE_SOURCES = ("reset", "chain", "cr2", "cr3", "comparator")
 TRIM_OFFSETS_V = (-0.0097, -0.0052, 0.0004, 0.0031, 0.0094)
 TRIM_FRAMES = 4
 
@@ -269,41 +272,62 @@ def command_inl(args):
         say("no --nominal params, so the fine and mismatch parts are not measured")
 
 
+def noise_runs(binary, values, folder, frames, parts):
+    """Codes by input with every source on, and with each source off in turn."""
+    inputs = [vin for vin in NOISE_INPUTS for _ in range(frames)]
+    runs = [("all", values)]
+    if parts:
+        runs += [(source, params.without(values, source)) for source in NOISE_SOURCES]
+    codes = {}
+    for label, kept in runs:
+        path = derived_params(kept, folder, "noise_" + label)
+        say("%d conversions at each of %d inputs from %.4f to %.4f V, %s" % (
+            frames, len(NOISE_INPUTS), NOISE_INPUTS[0], NOISE_INPUTS[-1],
+            "every noise source" if label == "all" else "without " + label))
+        by_input = {}
+        for result in simulate(binary, path, inputs, folder, label="noise_" + label):
+            by_input.setdefault(result.vin, []).append(result.code)
+        if len(by_input) != len(NOISE_INPUTS):
+            raise RunError("noise run %s returned %d inputs, not %d" % (label, len(by_input), len(NOISE_INPUTS)))
+        codes[label] = by_input
+    return codes
+
+
 def command_noise(args):
     values = params.read(args.params)
     os.makedirs(args.out, exist_ok=True)
     if args.frames < NOISE_FRAMES:
         raise RunError("noise needs at least %d conversions an input, not %d" % (NOISE_FRAMES, args.frames))
-    inputs = [vin for vin in NOISE_INPUTS for _ in range(args.frames)]
     session = Session(args.build, args.simulator)
-    figures = {}
-    rows = []
     try:
-        for source in NOISE_SOURCES:
-            kept = values if source == "all" else params.with_noise(values, (source,))
-            path = derived_params(kept, session.folder, "noise_" + source)
-            say("%d conversions at each of %s V, noise from %s" % (args.frames, " and ".join(
-                "%g" % vin for vin in NOISE_INPUTS), source))
-            results = simulate(session.binary, path, inputs, session.folder, label="noise_" + source)
-            by_input = {}
-            for result in results:
-                by_input.setdefault(result.vin, []).append(result.code)
-                rows.append((result.vin, source, result.code))
-            figures[source] = {vin: measure.rms_noise_v(codes) for vin, codes in by_input.items()}
+        codes = noise_runs(session.binary, values, session.folder, args.frames, args.parts)
     finally:
         session.close()
 
     with open(os.path.join(args.out, "noise.csv"), "w") as handle:
-        handle.write("vin_v,source,code\n")
-        for vin, source, code in rows:
-            handle.write("%.6f,%s,%d\n" % (vin, source, code))
-    for source in NOISE_SOURCES:
-        vin, worst = measure.worst(figures[source])
-        say("%s: %s" % (source, ", ".join("%.1f uV at %g V" % (value * 1e6, key)
-                                          for key, value in sorted(figures[source].items()))))
-        name = "noise_uv" if source == "all" else "noise_%s_uv" % source
-        print("%s = %.2f" % (name, worst * 1e6))
-    print("noise_basis: estimate from .noise figures injected per switching event, input-referred rms of the code")
+        handle.write("vin_v,run,code\n")
+        for label, by_input in codes.items():
+            for vin, values_at in sorted(by_input.items()):
+                handle.write("".join("%.9f,%s,%d\n" % (vin, label, code) for code in values_at))
+
+    # Pool every conversion about its own input's mean
+    total, freedom = measure.pooled_noise_v(codes["all"])
+    upper = measure.rms_upper_bound(total, freedom)
+    for vin, values_at in sorted(codes["all"].items()):
+        print("input %.6f V: %.1f uV rms over %d conversions" % (vin, measure.rms_noise_v(values_at) * 1e6,
+                                                                  len(values_at)))
+    print("noise_uv = %.2f" % (total * 1e6))
+    print("noise_upper_uv = %.2f" % (upper * 1e6))
+    say("pooled over %d conversions at %d inputs, %d degrees of freedom; 95 %% upper bound from chi-square"
+        % (freedom + len(codes["all"]), len(codes["all"]), freedom))
+
+    # Each part is the total less the run without that source, on the same draws
+    for source in NOISE_SOURCES if args.parts else ():
+        without, _ = measure.pooled_noise_v(codes[source])
+        print("noise_%s_uv = %.2f" % (source, measure.source_part(total, without) * 1e6))
+        say("without %s: %.1f uV rms, so the part's variance is %.0f +- %.0f uV^2 (one standard error)"
+            % (source, without * 1e6, (total ** 2 - without ** 2) * 1e12,
+               measure.variance_difference_error(codes["all"], codes[source]) * 1e12))
 
 
 def command_trim(args):
@@ -377,10 +401,11 @@ def main(argv=None):
     inl.add_argument("--build")
     inl.set_defaults(handler=command_inl)
 
-    noise = commands.add_parser("noise", help="repeated conversions at two inputs")
+    noise = commands.add_parser("noise", help="repeated conversions across a coarse step")
     noise.add_argument("--params", required=True)
     noise.add_argument("--out", required=True)
-    noise.add_argument("--frames", type=int, default=NOISE_FRAMES)
+    noise.add_argument("--frames", type=int, default=NOISE_FRAMES, help="conversions an input")
+    noise.add_argument("--parts", action="store_true", help="also run without each source in turn")
     noise.add_argument("--build")
     noise.set_defaults(handler=command_noise)
 

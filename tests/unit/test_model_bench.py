@@ -14,7 +14,6 @@ import model  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "..", "cases")
 UNIT = 80e-15
-INSTANCES = {"x13": "sky130_fd_pr__res_high_po_1p41", "x21": "sky130_fd_pr__res_high_po_0p35"}
 
 
 def known_network():
@@ -209,54 +208,6 @@ class ChargeProbe(unittest.TestCase):
         self.assertAlmostEqual(self.evaluate(model.charge_probe(values, "n"), {"b4n": 1.0}), -share, places=9)
 
 
-class Noise(unittest.TestCase):
-    def noise_log(self, resistor_volts, bias_volts=1e-5):
-        with open(os.path.join(CASES, "model_noise_summary.txt")) as handle:
-            text = handle.read()
-        return text.replace("RESISTOR", "%.6e" % resistor_volts).replace("BIAS", "%.6e" % bias_volts)
-
-    def test_reads_each_source(self):
-        print("noise: figures from a stored .noise summary, comparator referred to node 3")
-        values = known_network()
-        found = model.noise_values(self.noise_log(2e-5), values, 100.0, INSTANCES)
-        self.assertAlmostEqual(found["noise_reset_v"], 2.4e-5)
-        self.assertAlmostEqual(found["noise_cr2_v"], 3.3e-4)
-        self.assertAlmostEqual(found["noise_cr3_v"], 3.1e-4)
-        self.assertAlmostEqual(found["noise_comparator_v"], 2.0e-2 / 400)
-
-    def test_silent_resistors_fail(self):
-        print("noise: poly resistors that make no noise fail the run")
-        with self.assertRaises(model.BenchError):
-            model.noise_values(self.noise_log(0.0), known_network(), 100.0, INSTANCES)
-
-    def test_silent_bias_resistor_fails(self):
-        print("noise: a silent bias resistor fails the run even when the loads make noise")
-        with self.assertRaises(model.BenchError):
-            model.noise_values(self.noise_log(2e-5, 0.0), known_network(), 100.0, INSTANCES)
-
-    def test_shares_by_model(self):
-        shares, devices = model.resistor_shares(self.noise_log(2e-5, 1e-5), INSTANCES)
-        self.assertEqual(devices, 2)
-        self.assertAlmostEqual(shares["sky130_fd_pr__res_high_po_1p41"], 2 * (2e-5 / 2e-2) ** 2)
-        self.assertAlmostEqual(shares["sky130_fd_pr__res_high_po_0p35"], (1e-5 / 2e-2) ** 2)
-
-    def test_comparator_instances(self):
-        text = (".subckt comparator VDD VSS INP INN\nX13 a b VSS sky130_fd_pr__res_high_po_1p41 l=42.5\n"
-                "xbias VDD VSS VBN bias\n.ends comparator\n")
-        self.assertEqual(model.comparator_instances(text),
-                         {"x13": "sky130_fd_pr__res_high_po_1p41", "xbias": "bias"})
-
-    def test_missing_figure_fails(self):
-        text = self.noise_log(2e-5).replace("noise_cr3 = ", "noise_cr3 ")
-        with self.assertRaises(model.BenchError):
-            model.noise_values(text, known_network(), 100.0, INSTANCES)
-
-    def test_garbled_figure_fails(self):
-        text = self.noise_log(2e-5).replace("comparator_gain = 4.0e+02", "comparator_gain = nan")
-        with self.assertRaises(model.BenchError):
-            model.noise_values(text, known_network(), 100.0, INSTANCES)
-
-
 class Offset(unittest.TestCase):
     def test_threshold_and_step(self):
         print("offset: TRIM 8 threshold and step from TRIM 7 and 9")
@@ -392,11 +343,13 @@ class Files(unittest.TestCase):
         values = known_network()
         values.update({"temperature_c": 27.0, "vrefp": 1.35, "vrefn": 0.45, "vcm": 0.9, "seed": 3,
                        "offset_v": 1e-4, "trim_step_v": 1.2e-3, "noise_reset_v": 2e-5, "noise_cr2_v": 3e-4,
-                       "noise_cr3_v": 3e-4, "noise_comparator_v": 5e-5})
+                       "noise_cr3_v": 3e-4, "noise_chain12_v": 5e-5, "noise_chain23_v": 7e-5,
+                       "noise_chain13_v": 7e-5})
+        values.update({name: 2e-5 for name in model.COMPARATOR_PARTS})
         text = model.format_params(values, ["test"])
         names = [line.split()[0] for line in text.splitlines() if not line.startswith("#")]
         self.assertEqual(sorted(names), sorted(set(names)))
-        self.assertEqual(len(names), 5 + 2 * 16 + 6)
+        self.assertEqual(len(names), 5 + 2 * 16 + 13)
         self.assertIn("seed                 3", text)
         del values["cr3_n"]
         with self.assertRaises(model.BenchError):
