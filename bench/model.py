@@ -1046,6 +1046,7 @@ def run_runner(runner, arguments, names, what):
 NOISE_FRAMES = 2000
 SAMPLED_NOISE_FRAMES = 1000
 NOISE_SOURCES = ("reset", "chain", "cr2", "cr3", "comparator")
+NOISE_PARTS = NOISE_SOURCES + ("shared", "quantization")
 
 
 def run_noise(runner, params_path, folder, build, frames, parts):
@@ -1057,8 +1058,7 @@ def run_noise(runner, params_path, folder, build, frames, parts):
     sys.stderr.write(result.stderr)
     if result.returncode != 0:
         raise BenchError("model noise: the model runner exited with %d" % result.returncode)
-    names = ("noise_uv", "noise_upper_uv") + (tuple("noise_%s_uv" % source for source in NOISE_SOURCES)
-                                             if parts else ())
+    names = ("noise_uv", "noise_upper_uv") + (tuple("noise_%s_uv" % part for part in NOISE_PARTS) if parts else ())
     found = read_values(result.stdout, names)
     inputs = re.findall(r"(?m)^input .*$", result.stdout)
     if not inputs:
@@ -1229,7 +1229,7 @@ def main(argv=None):
     else:
         # Run the model's repeated conversions, then again without each source
         found = run_noise(args.runner, params_path, folder, build, NOISE_FRAMES, True)
-        for name in ("noise_uv", "noise_upper_uv") + tuple("noise_%s_uv" % source for source in NOISE_SOURCES):
+        for name in ("noise_uv", "noise_upper_uv") + tuple("noise_%s_uv" % source for source in NOISE_PARTS):
             print("%s = %.6g" % (name, found[name]))
     progress("model bench: %.1f s of CPU" % cpu_seconds())
     return 0

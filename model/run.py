@@ -2,7 +2,9 @@
 """Eurza model runner."""
 
 import argparse
+import math
 import os
+import random
 import shutil
 import subprocess
 import sys
@@ -29,6 +31,8 @@ COARSE_STEP_V = measure.FULL_SCALE_V / 32
 NOISE_INPUTS = tuple(round((index + 0.5) * COARSE_STEP_V / 16, 9) for index in range(16))
 NOISE_FRAMES = 500
 NOISE_SOURCES = ("reset", "chain", "cr2", "cr3", "comparator")
+QUANTIZATION_POINTS = 8000
+QUANTIZATION_SEED = 32
 TRIM_OFFSETS_V = (-0.0097, -0.0052, 0.0004, 0.0031, 0.0094)
 TRIM_FRAMES = 4
 
@@ -293,6 +297,20 @@ def noise_runs(binary, values, folder, frames, parts):
     return codes
 
 
+def quantization_spread_v(binary, values, folder, points=QUANTIZATION_POINTS):
+    """Rms of noiseless codes about their best-fit line, at seeded inputs across the noise runs' coarse step."""
+    draw = random.Random(QUANTIZATION_SEED)
+    inputs = [draw.uniform(0.0, COARSE_STEP_V) for _ in range(points)]
+    path = derived_params(noiseless(values), folder, "noise_quantization")
+    say("%d noiseless conversions at seeded inputs across the same coarse step" % points)
+    results = simulate(binary, path, inputs, folder, label="noise_quantization")
+    vin = [result.vin for result in results]
+    codes = [result.code for result in results]
+    slope, intercept = measure.best_fit_line(vin, codes)
+    squares = sum((code - intercept - slope * volts) ** 2 for volts, code in zip(vin, codes))
+    return math.sqrt(squares / (len(codes) - 2)) * measure.CODE_V
+
+
 def command_noise(args):
     values = params.read(args.params)
     os.makedirs(args.out, exist_ok=True)
@@ -301,6 +319,7 @@ def command_noise(args):
     session = Session(args.build, args.simulator)
     try:
         codes = noise_runs(session.binary, values, session.folder, args.frames, args.parts)
+        quantization = quantization_spread_v(session.binary, values, session.folder) if args.parts else None
     finally:
         session.close()
 
@@ -322,12 +341,24 @@ def command_noise(args):
         % (freedom + len(codes["all"]), len(codes["all"]), freedom))
 
     # Each part is the total less the run without that source, on the same draws
-    for source in NOISE_SOURCES if args.parts else ():
+    if not args.parts:
+        return
+    parts = []
+    for source in NOISE_SOURCES:
         without, _ = measure.pooled_noise_v(codes[source])
-        print("noise_%s_uv = %.2f" % (source, measure.source_part(total, without) * 1e6))
+        parts.append(measure.source_part(total, without))
+        print("noise_%s_uv = %.2f" % (source, parts[-1] * 1e6))
         say("without %s: %.1f uV rms, so the part's variance is %.0f +- %.0f uV^2 (one standard error)"
             % (source, without * 1e6, (total ** 2 - without ** 2) * 1e12,
                measure.variance_difference_error(codes["all"], codes[source]) * 1e12))
+
+    # What no single source holds: the code's own quantization, which any noise randomizes
+    shared = measure.source_part(total, math.sqrt(sum(math.copysign(part * part, part) for part in parts)))
+    print("noise_shared_uv = %.2f" % (shared * 1e6))
+    print("noise_quantization_uv = %.2f" % (quantization * 1e6))
+    say("the parts hold %.1f %% of the total's variance; with the noiseless quantization spread, %.1f %%"
+        % (100 * sum(math.copysign(part * part, part) for part in parts) / total ** 2,
+           100 * (sum(math.copysign(part * part, part) for part in parts) + quantization ** 2) / total ** 2))
 
 
 def command_trim(args):
