@@ -420,10 +420,19 @@ def c1_total(values, side):
     return sum(values["c1_%d_%s" % (segment, side)] for segment in range(len(SEGMENT_UNITS)))
 
 
-def joined_capacitance(values, side):
-    """Capacitance of the joined network to ground and the fixed plates, Cr included."""
-    return (c1_total(values, side) + sum(values["%s_%s" % (name, side)]
-            for name in ("c1_par", "c2", "c2_par", "c3g", "c3_par", "cr2", "cr3")))
+def group_capacitances(values, side):
+    """Capacitances to fixed potentials of the groups that the reset and JN's opening leave.
+
+    The reset leaves nodes 1 and 3 joined with Cr3 (a), and node 2 with Cr2
+    (b). JN's opening then parts node 1 from node 3 with Cr3. C3F is counted
+    in full in each group, as if the other side of it held still.
+    """
+    def cap(*names):
+        return sum(values["%s_%s" % (name, side)] for name in names)
+
+    node1 = c1_total(values, side) + cap("c1_par")
+    node3 = cap("c3g", "c3_par", "c3f", "cr3")
+    return {"a": node1 + node3, "b": cap("c2", "c2_par", "c3f", "cr2"), "node1": node1, "node3": node3}
 
 
 def loaded_ratios(values, side):
@@ -654,95 +663,82 @@ def sharing_errors(steps, tolerance=SHARING_TOLERANCE, scales=None):
 
 # Noise
 
-def charge_probe(values, side):
-    """Top-plate charge of the joined network over its capacitance, as a voltage."""
-    def capacitance(*names):
+def group_charges(values, side):
+    """Top-plate charge of node 1 against its plates, of node 3 with Cr3, and of node 2 with Cr2, as weights."""
+    def cap(*names):
         return sum(values["%s_%s" % (name, side)] for name in names)
 
-    total = joined_capacitance(values, side)
-    terms = ["%.9g*v(n1%s)" % ((c1_total(values, side) + capacitance("c1_par")) / total, side),
-             "%.9g*v(n2%s)" % (capacitance("c2", "c2_par") / total, side),
-             "%.9g*v(n3%s)" % (capacitance("c3g", "c3_par") / total, side),
-             "%.9g*v(r2%s)" % (capacitance("cr2") / total, side),
-             "%.9g*v(r3%s)" % (capacitance("cr3") / total, side)]
+    node1 = {"n1": c1_total(values, side) + cap("c1_par")}
     for segment in range(len(SEGMENT_UNITS)):
-        terms.append("-%.9g*v(b%d%s)" % (values["c1_%d_%s" % (segment, side)] / total, segment, side))
-    return " + ".join(terms).replace("+ -", "- ")
+        node1["b%d" % segment] = -values["c1_%d_%s" % (segment, side)]
+    node3 = {"n3": cap("c3g", "c3_par", "c3f"), "n2": -cap("c3f"), "r3": cap("cr3")}
+    node2 = {"n2": cap("c2", "c2_par", "c3f"), "n3": -cap("c3f"), "r2": cap("cr2")}
+    return node1, node3, node2
+
+
+def probe(weights, side, scale):
+    """Expression of a weighted sum of one side's nodes, over scale."""
+    terms = ["%.9g*v(%s%s)" % (weight / scale, node, side) for node, weight in weights.items() if weight != 0.0]
+    return "(" + " + ".join(terms).replace("+ -", "- ") + ")"
+
+
+def add_weights(*groups):
+    total = {}
+    for weights in groups:
+        for node, weight in weights.items():
+            total[node] = total.get(node, 0.0) + weight
+    return total
+
+
+def noise_probes(values):
+    """Differential probes of the reset's two groups and of the step that JN's opening leaves."""
+    found = {}
+    for name in ("reset", "reset2", "chain"):
+        sides = []
+        for side in SIDES:
+            node1, node3, node2 = group_charges(values, side)
+            groups = group_capacitances(values, side)
+            if name == "reset":
+                sides.append(probe(add_weights(node1, node3), side, groups["a"]))
+            elif name == "reset2":
+                sides.append(probe(node2, side, groups["b"]))
+            else:
+                sides.append("(%s - %s)" % (probe(node1, side, groups["node1"]), probe(node3, side, groups["node3"])))
+        found[name] = "%s - %s" % tuple(sides)
+    return found
+
+
+def group_kt_v(values, temperature_c, name):
+    """Differential rms that kT/C gives each probe of noise_probes."""
+    variance = 0.0
+    for side in SIDES:
+        groups = group_capacitances(values, side)
+        if name == "reset":
+            variance += kt(temperature_c) / groups["a"]
+        elif name == "reset2":
+            variance += kt(temperature_c) / groups["b"]
+        else:
+            variance += kt(temperature_c) * (1 / groups["node1"] + 1 / groups["node3"])
+    return math.sqrt(variance)
 
 
 # Each run: switches closed, output, band
-# The chain runs read the three groups that JN and P2 leave at the handoff,
-# where P1 stays closed and the plates sit on the references. The comparator
-# counts from 1 Hz, because its slow noise changes from frame to frame and no
-# trim removes it.
-CHAIN_CLOSED = ("jn", "p1", "p2", "enhi") + ALL_HIGH + TRIM_MIDDLE
+# P1 is open outside the loop cycles, so the reset leaves nodes 1 and 3 with
+# Cr3 and node 2 with Cr2, and JN's opening parts node 1 from node 3. The
+# chain run holds the state just before JN opens, with the plates on the
+# references. The comparator counts from 1 Hz, because its slow noise changes
+# from frame to frame and no trim removes it.
+RESET_CLOSED = ("rst", "smp", "jn", "p2")
 NOISE_RUNS = (
-    ("reset", ("rst", "smp", "jn", "p1", "p2"), "v(q_reset)", "1k", "1T"),
+    ("reset", RESET_CLOSED, "v(q_reset)", "1k", "1T"),
+    ("reset2", RESET_CLOSED, "v(q_reset2)", "1k", "1T"),
     ("cr2", ("rst", "smp", "jn", "p1"), "v(q_cr2)", "1k", "1T"),
     ("cr3", ("rst", "smp", "jn", "p1"), "v(q_cr3)", "1k", "1T"),
-    ("chain12", CHAIN_CLOSED, "v(q_chain12)", "1k", "1T"),
-    ("chain23", CHAIN_CLOSED, "v(q_chain23)", "1k", "1T"),
-    ("chain13", CHAIN_CLOSED, "v(q_chain13)", "1k", "1T"),
+    ("chain", ("jn", "p2", "enhi") + ALL_HIGH + TRIM_MIDDLE, "v(q_chain)", "1k", "1T"),
     ("comparator", ("enhi", "p1") + ALL_HIGH + TRIM_MIDDLE, "v(xcmp.o3p,xcmp.o3n)", "1", "10G"),
 )
 COMPARATOR_MARK = "comparator_noise_follows"
 SPECTRUM_FILE = "comparator_spectrum.txt"
-CHAIN_STEPS = {"chain12": (1, -1, 0), "chain23": (0, 1, -1), "chain13": (1, 0, -1)}
-
-
-def chain_groups(values, side):
-    """Ground capacitance of node 1 with Cr2, node 2 with Cr3, and node 3, and C3F between the last two."""
-    def capacitance(*names):
-        return sum(values["%s_%s" % (name, side)] for name in names)
-
-    return (c1_total(values, side) + capacitance("c1_par", "cr2"), capacitance("c2", "c2_par", "cr3"),
-            capacitance("c3g", "c3_par"), capacitance("c3f"))
-
-
-def group_probes(values, side):
-    """Each group's charge as the voltage it leaves on the groups with the plates at rest.
-
-    Node 1's charge is taken against its plates, whose selectors keep
-    driving them after the chain opens, so their noise is not frozen here.
-    """
-    def capacitance(*names):
-        return sum(values["%s_%s" % (name, side)] for name in names)
-
-    group1, group2, group3, coupling = chain_groups(values, side)
-    node1 = {"n1": (c1_total(values, side) + capacitance("c1_par")) / group1, "r2": values["cr2_" + side] / group1}
-    for segment in range(len(SEGMENT_UNITS)):
-        node1["b%d" % segment] = -values["c1_%d_%s" % (segment, side)] / group1
-
-    # Charges of nodes 2 and 3 with C3F, then the inverse of their block
-    charge2 = {"n2": capacitance("c2", "c2_par") + coupling, "r3": values["cr3_" + side], "n3": -coupling}
-    charge3 = {"n3": group3 + coupling, "n2": -coupling}
-    det = (group2 + coupling) * (group3 + coupling) - coupling * coupling
-    node2, node3 = {}, {}
-    for node in ("n2", "r3", "n3"):
-        first, second = charge2.get(node, 0.0), charge3.get(node, 0.0)
-        node2[node] = ((group3 + coupling) * first + coupling * second) / det
-        node3[node] = (coupling * first + (group2 + coupling) * second) / det
-
-    def expression(weights):
-        terms = ["%.9g*v(%s%s)" % (weight, node, side) for node, weight in weights.items() if weight != 0.0]
-        return "(" + " + ".join(terms).replace("+ -", "- ") + ")"
-
-    return [expression(weights) for weights in (node1, node2, node3)]
-
-
-def chain_kt_v(values, temperature_c, name):
-    """Differential rms of a group step from kT and the groups' capacitances with C3F."""
-    step = CHAIN_STEPS[name]
-    variance = 0.0
-    for side in SIDES:
-        group1, group2, group3, coupling = chain_groups(values, side)
-
-        # Invert the node-2 and node-3 block with its coupling
-        a, b, d = group2 + coupling, -coupling, group3 + coupling
-        det = a * d - b * b
-        inverse = ((1 / group1, 0.0, 0.0), (0.0, d / det, -b / det), (0.0, -b / det, a / det))
-        variance += kt(temperature_c) * sum(step[i] * inverse[i][j] * step[j] for i in range(3) for j in range(3))
-    return math.sqrt(variance)
 
 
 def noise_deck(paths, vdd, vrefp, vrefn, vcm, network, used, values):
@@ -758,14 +754,10 @@ def noise_deck(paths, vdd, vrefp, vrefn, vcm, network, used, values):
         lines.append("r_keep_%s %s %s %g noisy=0" % (node, node, keeper, NOISE_KEEPER_OHM))
 
     # Add output probes outside the network
-    lines.append("b_q_reset q_reset 0 v = (%s) - (%s)" % (charge_probe(values, "p"), charge_probe(values, "n")))
+    for name, expression in noise_probes(values).items():
+        lines.append("b_q_%s q_%s 0 v = %s" % (name, name, expression))
     lines.append("b_q_cr2 q_cr2 0 v = v(r2p) - v(n1p) - v(r2n) + v(n1n)")
     lines.append("b_q_cr3 q_cr3 0 v = v(r3p) - v(n2p) - v(r3n) + v(n2n)")
-    groups = {side: group_probes(values, side) for side in SIDES}
-    for name, step in CHAIN_STEPS.items():
-        first, second = (index for index, weight in enumerate(step) if weight)
-        lines.append("b_q_%s q_%s 0 v = %s - %s - %s + %s" % (name, name, groups["p"][first], groups["p"][second],
-                                                               groups["n"][first], groups["n"][second]))
     lines += control_sources(used, NOISE_RUNS[0][1], vdd)
     lines += network
 
@@ -957,18 +949,14 @@ def noise_values(text, spectrum_text, values, temperature_c, instances):
 
     # Compare each switch figure with kT/C of the capacitance it leaves charged
     energy = kt(temperature_c)
-    for name, capacitance in (("reset", joined_capacitance(values, "p")),
-                              ("cr2", values["cr2_p"]), ("cr3", values["cr3_p"])):
+    for name, capacitance in (("cr2", values["cr2_p"]), ("cr3", values["cr3_p"])):
         print("noise %s %.2f uV rms differential, %.3f of sqrt(2kT/C)"
               % (name, found["noise_" + name] * 1e6, found["noise_" + name] / math.sqrt(2 * energy / capacitance)),
               file=sys.stderr, flush=True)
-    for name in CHAIN_STEPS:
-        print("noise %s %.2f uV rms differential, %.3f of kT/C between its groups"
-              % (name, found["noise_" + name] * 1e6, found["noise_" + name] / chain_kt_v(values, temperature_c, name)),
+    for name in ("reset", "reset2", "chain"):
+        print("noise %s %.2f uV rms differential, %.3f of kT/C of its groups"
+              % (name, found["noise_" + name] * 1e6, found["noise_" + name] / group_kt_v(values, temperature_c, name)),
               file=sys.stderr, flush=True)
-    chain = [found["noise_" + name] for name in CHAIN_STEPS]
-    if not abs(chain[0] - chain[1]) <= chain[2] <= chain[0] + chain[1]:
-        raise BenchError("the chain figures %.4g, %.4g and %.4g V fit no covariance" % tuple(chain))
 
     # Split the comparator's noise for the model
     parts, summary = comparator_split(spectrum_text, found["noise_comparator"], found["comparator_gain"])
@@ -979,9 +967,7 @@ def noise_values(text, spectrum_text, values, temperature_c, instances):
           "100 kHz %.2f uV and 1 MHz %.2f uV, drawn at each decision %.2f uV; these match the autocorrelation of "
           "the strobe samples over %d strobes within %.1f uV^2"
           % (tuple(parts[name] * 1e6 for name in COMPARATOR_PARTS) + (FRAME_STROBES, summary["fit_error"] * 1e12)))
-    result = {"noise_reset_v": found["noise_reset"], "noise_cr2_v": found["noise_cr2"],
-              "noise_cr3_v": found["noise_cr3"]}
-    result.update({"noise_%s_v" % name: found["noise_" + name] for name in CHAIN_STEPS})
+    result = {"noise_%s_v" % name: found["noise_" + name] for name in ("reset", "reset2", "cr2", "cr3", "chain")}
     result.update(parts)
     return result
 
@@ -1195,7 +1181,7 @@ PARAM_ORDER = (("temperature_c", "vrefp", "vrefn", "vcm", "seed")
                        tuple("c1_%d" % segment for segment in range(8))
                        + ("c1_par", "c2", "c2_par", "c3f", "c3g", "c3_par", "cr2", "cr3"))
                + ("offset_v", "trim_step_v", "noise_reset_v", "noise_cr2_v", "noise_cr3_v",
-                  "noise_chain12_v", "noise_chain23_v", "noise_chain13_v") + COMPARATOR_PARTS)
+                  "noise_reset2_v", "noise_chain_v") + COMPARATOR_PARTS)
 
 
 def format_params(values, header):

@@ -63,7 +63,6 @@ def estimate(c2_units=56, c3_units=24, c3f_units=5, cr2_units=1, cr3_units=1, ca
 
     # Draw one factor a C1 unit, each side on its own
     draw = numpy.random.default_rng(mismatch_seed) if mismatch_seed is not None else None
-    total = {}
     for side in params.SIDES:
         for segment, units in enumerate(C1_SEGMENT_UNITS):
             factors = 1.0 + C1_UNIT_SIGMA * draw.standard_normal(units) if draw else numpy.ones(units)
@@ -76,42 +75,33 @@ def estimate(c2_units=56, c3_units=24, c3f_units=5, cr2_units=1, cr3_units=1, ca
         values["c3_par_%s" % side] = WIRE_NODE3 + SWITCHES_NODE3 + COMPARATOR_INPUT
         values["cr2_%s" % side] = (cr2_units * unit + WIRE_CR + SWITCHES_CR) * cr_scale
         values["cr3_%s" % side] = (cr3_units * unit + WIRE_CR + SWITCHES_CR) * cr_scale
-        total[side] = sum(values["%s_%s" % (name, side)] for name in params.SIDE_NAMES if name != "c3f")
 
     # Estimate kT/C of each switching event, differential
     kt = BOLTZMANN * (temperature_c + 273.15)
-    joined = min(total.values())
-    values["noise_reset_v"] = math.sqrt(2 * kt / joined)
+    groups = {side: reset_groups(values, side) for side in params.SIDES}
+    values["noise_reset_v"] = math.sqrt(2 * kt / min(group[0] for group in groups.values()))
+    values["noise_reset2_v"] = math.sqrt(2 * kt / min(group[1] for group in groups.values()))
     values["noise_cr2_v"] = math.sqrt(2 * kt / values["cr2_p"])
     values["noise_cr3_v"] = math.sqrt(2 * kt / values["cr3_p"])
-    values.update(chain_noise(values, kt))
+    values["noise_chain_v"] = math.sqrt(2 * kt * max(1 / group[2] + 1 / group[3] for group in groups.values()))
     for name, share in COMPARATOR_SHARES.items():
         values[name] = comparator_noise_v * math.sqrt(share)
     return values
 
 
-def chain_noise(values, kt):
-    """kT/C between the groups that the chain's opening leaves, differential rms.
+def reset_groups(values, side):
+    """Capacitances of the groups that the reset and the chain's opening leave.
 
-    The groups are node 1 with Cr2, node 2 with Cr3, and node 3, coupled by C3F.
+    The reset leaves nodes 1 and 3, joined with Cr3, and node 2 with Cr2. The
+    chain's opening parts node 1 from node 3 with Cr3. C3F is counted in full
+    on each side of it.
     """
-    steps = {"noise_chain12_v": (1, -1, 0), "noise_chain23_v": (0, 1, -1), "noise_chain13_v": (1, 0, -1)}
-    variance = {name: 0.0 for name in steps}
-    for side in params.SIDES:
-        def cap(*names):
-            return sum(values["%s_%s" % (name, side)] for name in names)
+    def cap(*names):
+        return sum(values["%s_%s" % (name, side)] for name in names)
 
-        group1 = cap(*("c1_%d" % segment for segment in range(len(C1_SEGMENT_UNITS)))) + cap("c1_par", "cr2")
-        group2 = cap("c2", "c2_par", "cr3")
-        group3 = cap("c3g", "c3_par")
-        coupling = cap("c3f")
-        inverse = numpy.linalg.inv(numpy.array([[group1, 0.0, 0.0],
-                                                [0.0, group2 + coupling, -coupling],
-                                                [0.0, -coupling, group3 + coupling]]))
-        for name, step in steps.items():
-            step = numpy.array(step, dtype=float)
-            variance[name] += kt * float(step @ inverse @ step)
-    return {name: math.sqrt(value) for name, value in variance.items()}
+    node1 = cap(*("c1_%d" % segment for segment in range(len(C1_SEGMENT_UNITS)))) + cap("c1_par")
+    node3 = cap("c3g", "c3_par", "c3f", "cr3")
+    return node1 + node3, cap("c2", "c2_par", "c3f", "cr2"), node1, node3
 
 
 def main(argv=None):

@@ -40,8 +40,7 @@ module eurza_model (
   real c1[2][SEGMENTS];
   real c1_par[2], c2[2], c2_par[2], c3f[2], c3g[2], c3_par[2], cr2[2], cr3[2];
   real offset_v, trim_step_v;
-  real noise_reset_v, noise_cr2_v, noise_cr3_v;
-  real noise_chain12_v, noise_chain23_v, noise_chain13_v;
+  real noise_reset_v, noise_reset2_v, noise_cr2_v, noise_cr3_v, noise_chain_v;
   real noise_comparator_frame_v, noise_comparator_v;
   real noise_comparator_band_v[BANDS];
   longint unsigned random_state;
@@ -81,9 +80,8 @@ module eurza_model (
     else if (name == "noise_reset_v") noise_reset_v = value;
     else if (name == "noise_cr2_v") noise_cr2_v = value;
     else if (name == "noise_cr3_v") noise_cr3_v = value;
-    else if (name == "noise_chain12_v") noise_chain12_v = value;
-    else if (name == "noise_chain23_v") noise_chain23_v = value;
-    else if (name == "noise_chain13_v") noise_chain13_v = value;
+    else if (name == "noise_reset2_v") noise_reset2_v = value;
+    else if (name == "noise_chain_v") noise_chain_v = value;
     else if (name == "noise_comparator_frame_v") noise_comparator_frame_v = value;
     else if (name == "noise_comparator_10khz_v") noise_comparator_band_v[0] = value;
     else if (name == "noise_comparator_100khz_v") noise_comparator_band_v[1] = value;
@@ -117,7 +115,7 @@ module eurza_model (
     return 1;
   endfunction
 
-  localparam int PARAM_COUNT = 18 + 2 * (SEGMENTS + 8);
+  localparam int PARAM_COUNT = 17 + 2 * (SEGMENTS + 8);
 
   function automatic bit is_number(input string text);
     byte character;
@@ -176,11 +174,6 @@ module eurza_model (
     $fclose(fd);
     if (found != PARAM_COUNT)
       fail($sformatf("%s gives %0d of the %0d parameters", path, found, PARAM_COUNT));
-    if (noise_chain13_v > noise_chain12_v + noise_chain23_v ||
-        noise_chain13_v < noise_chain12_v - noise_chain23_v ||
-        noise_chain13_v < noise_chain23_v - noise_chain12_v)
-      fail($sformatf("%s: the chain figures %g, %g and %g V are not those of one covariance", path,
-                     noise_chain12_v, noise_chain23_v, noise_chain13_v));
     $display("eurza_model: parameters from %s at %0.1f C", path, temperature_c);
   endtask
 
@@ -212,8 +205,13 @@ module eurza_model (
     return c_c1(s) + c1_par[s];
   endfunction
 
-  function automatic real c_joined_total(input int s);
-    return c_node1_total(s) + c2[s] + c2_par[s] + c3g[s] + c3_par[s] + cr2[s] + cr3[s];
+  // Groups of the SAR: nodes 1 and 3 joined with Cr3, and node 2 with Cr2
+  function automatic real c_group_a(input int s);
+    return c_node1_total(s) + c3g[s] + c3_par[s] + cr3[s];
+  endfunction
+
+  function automatic real c_group_b(input int s);
+    return c2[s] + c2_par[s] + cr2[s];
   endfunction
 
   // Plate voltage of a segment for a selector bit
@@ -253,13 +251,19 @@ module eurza_model (
       v_plate[s][j] = j < INPUT_SEGMENTS ? v_input : vcm;
   endtask
 
-  // Joined network moves as one node
-  task automatic set_joined(input int s, input real v);
-    v_node1[s] = v;
-    v_node2[s] = v;
-    v_node3[s] = v;
-    v_cr2[s] = v;
-    v_cr3[s] = v;
+  // Charge into the two groups of the SAR, coupled by C3F
+  task automatic move_joined(input int s, input real qa, input real qb);
+    real ca, cb, det, dva, dvb;
+    ca = c_group_a(s) + c3f[s];
+    cb = c_group_b(s) + c3f[s];
+    det = ca * cb - c3f[s] * c3f[s];
+    dva = (qa * cb + qb * c3f[s]) / det;
+    dvb = (qb * ca + qa * c3f[s]) / det;
+    v_node1[s] += dva;
+    v_node3[s] += dva;
+    v_cr3[s] += dva;
+    v_node2[s] += dvb;
+    v_cr2[s] += dvb;
   endtask
 
   // Bottom plates to the selector levels
@@ -272,7 +276,7 @@ module eurza_model (
       v_plate[s][j] = v_new;
     end
     if (joined)
-      set_joined(s, v_node1[s] + q_moved / c_joined_total(s));
+      move_joined(s, q_moved, 0.0);
     else
       v_node1[s] += q_moved / c_node1_total(s);
   endtask
@@ -324,32 +328,21 @@ module eurza_model (
     solve_node2_node3(s, c2[s] + c2_par[s], c3g[s] + c3_par[s], q2, q3);
   endtask
 
-  // kT/C of the chain as JN and P2 open at the handoff
-  // P1 stays closed, so Cr2 goes with node 1 and Cr3 with node 2. The draws
-  // are the voltage steps between these groups, with the covariance of the
-  // three .noise figures, and they move no charge off the joined network.
+  // kT/C of JN as it parts node 1 from node 3 at the handoff
+  // The draw is the step between the two groups' voltages, and the charge
+  // that gives it moves from node 3 with Cr3 to node 1.
   task automatic open_chain_noise(input int s);
-    real z12, z23, sigma12, sigma23, covariance, lower, step12, step23;
-    real group1, group2, group3, delta1, delta2, delta3;
-    z12 = normal();
-    z23 = normal();
-    sigma12 = noise_chain12_v / $sqrt(2.0);
-    sigma23 = noise_chain23_v / $sqrt(2.0);
-    covariance = (noise_chain13_v ** 2 - noise_chain12_v ** 2 - noise_chain23_v ** 2) / 4.0;
-    lower = sigma12 > 0.0 ? covariance / sigma12 : 0.0;
-    step12 = sigma12 * z12;
-    step23 = lower * z12 + $sqrt(sigma23 ** 2 - lower ** 2 > 0.0 ? sigma23 ** 2 - lower ** 2 : 0.0) * z23;
-    group1 = c_node1_total(s) + cr2[s];
-    group2 = c2[s] + c2_par[s] + cr3[s];
-    group3 = c3g[s] + c3_par[s];
-    delta1 = (group2 * step12 + group3 * (step12 + step23)) / (group1 + group2 + group3);
-    delta2 = delta1 - step12;
-    delta3 = delta2 - step23;
-    v_node1[s] += delta1;
-    v_cr2[s] += delta1;
-    v_node2[s] += delta2;
-    v_cr3[s] += delta2;
-    v_node3[s] += delta3;
+    real step, group1, group3, q, q2, q3;
+    step = noise_chain_v / $sqrt(2.0) * normal();
+    group1 = c_node1_total(s);
+    group3 = c3g[s] + c3_par[s] + cr3[s] + c3f[s];
+    q = step * group1 * group3 / (group1 + group3);
+    v_node1[s] += q / group1;
+    q2 = q_node2(s) + cr2[s] * v_cr2[s];
+    q3 = q_node3(s) + cr3[s] * v_cr3[s] - q;
+    solve_node2_node3(s, c2[s] + c2_par[s] + cr2[s], c3g[s] + c3_par[s] + cr3[s], q2, q3);
+    v_cr2[s] = v_node2[s];
+    v_cr3[s] = v_node3[s];
   endtask
 
   // Comparator at node 3
@@ -427,7 +420,8 @@ module eurza_model (
       if (sampling) begin
         for (int s = 0; s < 2; s++) begin
           track_input(s, vin_held);
-          set_joined(s, vrefp + noise_reset_v / $sqrt(2.0) * normal());
+          move_joined(s, noise_reset_v / $sqrt(2.0) * (c_group_a(s) + c3f[s]) * normal(),
+                      noise_reset2_v / $sqrt(2.0) * (c_group_b(s) + c3f[s]) * normal());
           move_plates(s, plate_bits);
         end
         sampling = 1'b0;
@@ -435,12 +429,12 @@ module eurza_model (
       end
 
       // Open the chain and P2 at the handoff
-      // Their kT/C is one draw a side between the three groups, which already
-      // holds what P2 leaves on Cr2 and Cr3 here.
       if (joined && join_chain === 1'b0) begin
         joined = 1'b0;
-        for (int s = 0; s < 2; s++)
+        for (int s = 0; s < 2; s++) begin
           open_chain_noise(s);
+          open_p2_noise(s);
+        end
       end
 
       // Share through P1, then open it

@@ -5,8 +5,7 @@ SEGMENTS = 8
 
 GLOBAL_NAMES = ("temperature_c", "vrefp", "vrefn", "vcm", "seed",
                 "offset_v", "trim_step_v",
-                "noise_reset_v", "noise_cr2_v", "noise_cr3_v",
-                "noise_chain12_v", "noise_chain23_v", "noise_chain13_v",
+                "noise_reset_v", "noise_reset2_v", "noise_cr2_v", "noise_cr3_v", "noise_chain_v",
                 "noise_comparator_frame_v", "noise_comparator_10khz_v", "noise_comparator_100khz_v",
                 "noise_comparator_1mhz_v", "noise_comparator_v")
 SIDE_NAMES = tuple("c1_%d" % segment for segment in range(SEGMENTS)) + (
@@ -14,8 +13,8 @@ SIDE_NAMES = tuple("c1_%d" % segment for segment in range(SEGMENTS)) + (
 
 NAMES = GLOBAL_NAMES + tuple("%s_%s" % (name, side) for name in SIDE_NAMES for side in SIDES)
 # Figures of each noise source
-SOURCES = {"reset": ("noise_reset_v",),
-           "chain": ("noise_chain12_v", "noise_chain23_v", "noise_chain13_v"),
+SOURCES = {"reset": ("noise_reset_v", "noise_reset2_v"),
+           "chain": ("noise_chain_v",),
            "cr2": ("noise_cr2_v",),
            "cr3": ("noise_cr3_v",),
            "comparator": ("noise_comparator_frame_v", "noise_comparator_10khz_v", "noise_comparator_100khz_v",
@@ -58,15 +57,7 @@ def parse(text, source="params"):
     for name in NOISE_NAMES:
         if values[name] < 0:
             raise ParamsError("%s: %s is negative" % (source, name))
-    check_chain(values, source)
     return values
-
-
-def check_chain(values, source="params"):
-    """The three chain figures must be the rms of x, y and x + y for some covariance."""
-    first, second, whole = (values[name] for name in SOURCES["chain"])
-    if not abs(first - second) <= whole <= first + second:
-        raise ParamsError("%s: chain noise %.4g, %.4g and %.4g V fit no covariance" % (source, first, second, whole))
 
 
 def read(path):

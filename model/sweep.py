@@ -14,103 +14,100 @@ import measure  # noqa: E402
 import params  # noqa: E402
 import run  # noqa: E402
 
-UNITS_A_SIDE = 184
 C1_UNITS = 102
+SAMPLING_UNITS = 96
+MOST_UNITS_A_SIDE = 276
 
 # C2, C3, units of C3 on node 2, Cr2, Cr3
 CANDIDATES = [
-    (64, 16, 8, 1, 1),
-    (64, 16, 4, 1, 1),
-    (64, 16, 12, 1, 1),
-    (72, 8, 4, 1, 1),
-    (56, 24, 12, 1, 1),
-    (62, 16, 8, 2, 1),
-    (62, 16, 8, 1, 2),
-    (60, 16, 8, 2, 2),
-    (64, 16, 2, 1, 1),
-    (64, 16, 0, 1, 1),
-    (56, 24, 4, 1, 1),
-    (48, 32, 4, 1, 1),
-    (72, 8, 2, 1, 1),
-    (63, 16, 4, 1, 2),
-    (56, 24, 6, 1, 1),
-    (48, 32, 8, 1, 1),
-    (60, 20, 5, 1, 1),
-    (52, 28, 6, 1, 1),
     (56, 24, 5, 1, 1),
-    (52, 28, 4, 1, 1),
-    (60, 20, 4, 1, 1),
-    (56, 24, 8, 1, 1),
+    (48, 24, 5, 1, 1),
+    (40, 24, 5, 1, 1),
+    (48, 20, 4, 1, 1),
+    (56, 36, 7, 1, 2),
+    (48, 36, 7, 1, 2),
+    (40, 36, 7, 1, 2),
+    (40, 36, 5, 1, 2),
+    (40, 36, 9, 1, 2),
+    (32, 36, 7, 1, 2),
+    (40, 48, 10, 1, 2),
+    (56, 48, 10, 1, 2),
+    (40, 54, 11, 1, 3),
+    (112, 48, 10, 2, 2),
 ]
 
 # Corner estimates: MIM corner and temperature, then the +-4 % box at typical
-CORNERS = [("tt_27C_1v80", "typical", 27.0, 1.0, 1.0),
-           ("ss_100C_1v70", "high", 100.0, 1.0, 1.0),
-           ("ss_m20C_1v70", "high", -20.0, 1.0, 1.0),
-           ("ff_100C_1v90", "low", 100.0, 1.0, 1.0),
-           ("ff_m20C_1v90", "low", -20.0, 1.0, 1.0),
-           ("Cr -4 %, C3 -4 %", "typical", 27.0, 0.96, 0.96),
-           ("Cr -4 %, C3 +4 %", "typical", 27.0, 0.96, 1.04),
-           ("Cr +4 %, C3 -4 %", "typical", 27.0, 1.04, 0.96),
-           ("Cr +4 %, C3 +4 %", "typical", 27.0, 1.04, 1.04)]
+CORNERS = [("tt_27C_1v80", "typical", 27.0),
+           ("ss_100C_1v70", "high", 100.0),
+           ("ss_m20C_1v70", "high", -20.0),
+           ("ff_100C_1v90", "low", 100.0),
+           ("ff_m20C_1v90", "low", -20.0)]
+BOX = [("Cr -4 %, C3 -4 %", 0.96, 0.96), ("Cr -4 %, C3 +4 %", 0.96, 1.04),
+       ("Cr +4 %, C3 -4 %", 1.04, 0.96), ("Cr +4 %, C3 +4 %", 1.04, 1.04)]
 MISMATCH_SEEDS = (1, 2)
 SWEEP_CONVERSIONS = 800
+NOISE_FRAMES = 500
 
 
 def sizes_of(candidate):
     c2, c3, c3f, cr2, cr3 = candidate
-    if C1_UNITS + c2 + c3 + cr2 + cr3 > UNITS_A_SIDE:
-        raise ValueError("%s takes more than %d units a side" % (candidate, UNITS_A_SIDE))
+    if C1_UNITS + c2 + c3 + cr2 + cr3 > MOST_UNITS_A_SIDE:
+        raise ValueError("%s takes more than %d units a side" % (candidate, MOST_UNITS_A_SIDE))
     return {"c2_units": c2, "c3_units": c3, "c3f_units": c3f, "cr2_units": cr2, "cr3_units": cr3}
 
 
-def ramp_codes(binary, values, weights, folder, label):
-    """Noiseless ramp through the ROM arithmetic."""
+def total_over_sampling(values, side="p"):
+    """C_total/C_sample: every capacitance of the loop to fixed potentials over the input segments."""
+    c1 = sum(values["c1_%d_%s" % (segment, side)] for segment in range(len(design_params.C1_SEGMENT_UNITS)))
+    total = c1 + sum(values["%s_%s" % (name, side)]
+                     for name in ("c1_par", "c2", "c2_par", "c3f", "c3g", "c3_par", "cr2", "cr3"))
+    sampling = sum(values["c1_%d_%s" % (segment, side)] for segment in range(6))
+    return total / sampling
+
+
+def ramp_error(binary, values, weights, folder, label):
+    """Noiseless ramp at every code, each code against the ideal quantizer and the best-fit line."""
     path = os.path.join(folder, label + ".params")
-    params.write(path, params.with_noise(values, ()), [label])
-    results = run.simulate(binary, path, run.ramp_inputs(), folder, label=label)
-    return [weights.code(result.coarse, result.bits, result.last_sar == 1) for result in results]
-
-
-def inl_curve(*ramps):
-    """Error curves in 12-bit LSBs over the points that no ramp saturates."""
+    params.write(path, run.noiseless(values), [label])
     inputs = run.ramp_inputs()
-    keep = [index for index in range(len(inputs)) if all(0 < codes[index] < 16383 for codes in ramps)]
+    results = run.simulate(binary, path, inputs, folder, label=label)
+    keep = [index for index, result in enumerate(results) if not result.over]
     if len(inputs) - len(keep) > len(inputs) // 100:
         raise run.RunError("%d of %d ramp codes saturated" % (len(inputs) - len(keep), len(inputs)))
-    vin = [inputs[index] for index in keep]
-    return [measure.inl_lsb12(vin, [codes[index] for index in keep]) for codes in ramps]
+    codes = [weights.code(results[index].coarse, results[index].bits, results[index].last_sar == 1)
+             for index in keep]
+    return measure.inl_lsb12([inputs[index] for index in keep], codes)
 
 
-def noise_uv(binary, values, weights, folder, label):
-    path = os.path.join(folder, label + ".params")
-    params.write(path, values, [label])
-    figures = {}
-    for vin in run.NOISE_INPUTS:
-        results = run.simulate(binary, path, [vin] * run.NOISE_FRAMES, folder, label=label)
-        figures[vin] = measure.rms_noise_v([weights.code(result.coarse, result.bits, result.last_sar == 1)
-                                            for result in results])
-    return measure.worst(figures)[1] * 1e6
+def noise_parts(binary, values, folder, label):
+    """Pooled noise and each source's part, total less the run without it, on paired draws."""
+    codes = run.noise_runs(binary, values, folder, NOISE_FRAMES, True)
+    total, _ = measure.pooled_noise_v(codes["all"])
+    parts = {source: measure.source_part(total, measure.pooled_noise_v(codes[source])[0])
+             for source in run.NOISE_SOURCES}
+    held = sum(math.copysign(part * part, part) for part in parts.values())
+    parts["shared"] = measure.source_part(total, math.sqrt(max(held, 0.0)))
+    return total, parts
 
 
 def evaluate(binary, sizes, weights, folder, tag):
-    """Worst fine INL over the corner estimates, mismatch INL at tt, noise at ss 100 C."""
+    """Fine INL over the corners and the box, INL with mismatch at tt, noise and its parts at every corner."""
     fine = {}
     spread = {}
-    for name, cap, temperature, cr_scale, c3_scale in CORNERS:
-        values = design_params.estimate(cap_corner=cap, temperature_c=temperature, cr_scale=cr_scale,
-                                        c3_scale=c3_scale, **sizes)
-        curve, = inl_curve(ramp_codes(binary, values, weights, folder, tag + "_fine"))
+    estimates = [(name, design_params.estimate(cap_corner=cap, temperature_c=temperature, **sizes))
+                 for name, cap, temperature in CORNERS]
+    estimates += [(name, design_params.estimate(cr_scale=cr_scale, c3_scale=c3_scale, **sizes))
+                  for name, cr_scale, c3_scale in BOX]
+    for name, values in estimates:
+        curve = ramp_error(binary, values, weights, folder, tag + "_fine")
         fine[name] = measure.peak(curve)
         spread[name] = math.sqrt(sum(value * value for value in curve) / len(curve))
-    nominal = ramp_codes(binary, design_params.estimate(**sizes), weights, folder, tag + "_nominal")
-    mismatch = []
-    for seed in MISMATCH_SEEDS:
-        values = design_params.estimate(mismatch_seed=seed, **sizes)
-        curve, nominal_curve = inl_curve(ramp_codes(binary, values, weights, folder, tag + "_mismatch"), nominal)
-        mismatch.append((measure.peak(curve), measure.difference_peak(curve, nominal_curve)))
-    hot = design_params.estimate(cap_corner="high", temperature_c=100.0, **sizes)
-    return fine, max(spread.values()), mismatch, noise_uv(binary, hot, weights, folder, tag + "_noise")
+    mismatch = [measure.peak(ramp_error(binary, design_params.estimate(mismatch_seed=seed, **sizes), weights,
+                                        folder, tag + "_mismatch")) for seed in MISMATCH_SEEDS]
+    noise = {}
+    for name, values in estimates[:len(CORNERS)]:
+        noise[name] = noise_parts(binary, values, folder, tag + "_noise") + (total_over_sampling(values),)
+    return fine, max(spread.values()), mismatch, noise
 
 
 def main(argv=None):
@@ -122,7 +119,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     binary = run.build(args.build)
-    chosen = args.only or range(len(CANDIDATES))
+    chosen = args.only if args.only is not None else range(len(CANDIDATES))
     with open(args.out, "a") as table:
         for number in chosen:
             candidate = CANDIDATES[number]
@@ -132,13 +129,21 @@ def main(argv=None):
             weights = fit_rom.fit(binary, fit_rom.training_points(sizes), args.build, args.conversions)
             fine, spread, mismatch, noise = evaluate(binary, sizes, weights, args.build, tag)
             worst_name, worst_fine = measure.worst(fine)
-            line = ("%d | %d | %d | %d | %d | %d | %.3f (%s) | %.3f | %s | %s | %.1f"
-                    % ((number,) + candidate + (worst_fine, worst_name, spread,
-                                                " ".join("%.3f" % total for total, _ in mismatch),
-                                                " ".join("%.3f" % part for _, part in mismatch), noise)))
+            noisiest, (loudest, _, _) = max(noise.items(), key=lambda item: item[1][0])
+            line = ("| %d | %d | %d | %d | %d | %d | %d | %.2f | %.3f (%s) | %.3f | %s | %.1f | %.1f (%s) |"
+                    % ((number,) + candidate + (C1_UNITS + sum(candidate) - candidate[2],
+                                                noise["tt_27C_1v80"][2], worst_fine, worst_name, spread,
+                                                ", ".join("%.3f" % value for value in mismatch),
+                                                noise["ss_100C_1v70"][0] * 1e6, loudest * 1e6, noisiest)))
             run.say("sweep: " + line)
             run.say("sweep: fine INL by corner: " + ", ".join("%s %.3f" % item for item in fine.items()))
             table.write(line + "\n")
+            for name, (total, parts, ratio) in noise.items():
+                part_line = ("|   | %s | C_total/C_sample %.2f | total %.1f | %s |"
+                             % (name, ratio, total * 1e6, ", ".join("%s %.1f" % (source, value * 1e6)
+                                                                       for source, value in parts.items())))
+                run.say("sweep: " + part_line)
+                table.write(part_line + "\n")
             table.flush()
     return 0
 

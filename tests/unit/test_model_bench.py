@@ -347,22 +347,6 @@ class Node3Steps(unittest.TestCase):
                                      "read at %g ns, ramp from %g ns" % (time, start))
 
 
-class ChargeProbe(unittest.TestCase):
-    def evaluate(self, expression, voltages):
-        text = re.sub(r"v\((\w+)\)", lambda match: repr(voltages.get(match.group(1), 0.0)), expression)
-        return eval(text)
-
-    def test_common_move_reads_one(self):
-        values = known_network()
-        nodes = {name: 1.0 for name in ("n1p", "n2p", "n3p", "r2p", "r3p")}
-        self.assertAlmostEqual(self.evaluate(model.charge_probe(values, "p"), nodes), 1.0, places=9)
-
-    def test_plate_step_reads_its_share(self):
-        values = known_network()
-        share = values["c1_4_n"] / model.joined_capacitance(values, "n")
-        self.assertAlmostEqual(self.evaluate(model.charge_probe(values, "n"), {"b4n": 1.0}), -share, places=9)
-
-
 class Offset(unittest.TestCase):
     def test_threshold_and_step(self):
         print("offset: TRIM 8 threshold and step from TRIM 7 and 9")
@@ -498,13 +482,12 @@ class Files(unittest.TestCase):
         values = known_network()
         values.update({"temperature_c": 27.0, "vrefp": 1.35, "vrefn": 0.45, "vcm": 0.9, "seed": 3,
                        "offset_v": 1e-4, "trim_step_v": 1.2e-3, "noise_reset_v": 2e-5, "noise_cr2_v": 3e-4,
-                       "noise_cr3_v": 3e-4, "noise_chain12_v": 5e-5, "noise_chain23_v": 7e-5,
-                       "noise_chain13_v": 7e-5})
+                       "noise_cr3_v": 3e-4, "noise_reset2_v": 4e-5, "noise_chain_v": 7e-5})
         values.update({name: 2e-5 for name in model.COMPARATOR_PARTS})
         text = model.format_params(values, ["test"])
         names = [line.split()[0] for line in text.splitlines() if not line.startswith("#")]
         self.assertEqual(sorted(names), sorted(set(names)))
-        self.assertEqual(len(names), 5 + 2 * 16 + 13)
+        self.assertEqual(len(names), 5 + 2 * 16 + 12)
         self.assertIn("seed                 3", text)
         del values["cr3_n"]
         with self.assertRaises(model.BenchError):

@@ -63,9 +63,8 @@ class Log(unittest.TestCase):
         self.assertAlmostEqual(found["noise_reset_v"], 2.4e-5)
         self.assertAlmostEqual(found["noise_cr2_v"], 3.3e-4)
         self.assertAlmostEqual(found["noise_cr3_v"], 3.1e-4)
-        self.assertAlmostEqual(found["noise_chain12_v"], 4.8e-5)
-        self.assertAlmostEqual(found["noise_chain23_v"], 6.6e-5)
-        self.assertAlmostEqual(found["noise_chain13_v"], 6.5e-5)
+        self.assertAlmostEqual(found["noise_reset2_v"], 4.2e-5)
+        self.assertAlmostEqual(found["noise_chain_v"], 6.5e-5)
         whole = math.sqrt(sum(found[name] ** 2 for name in model.COMPARATOR_PARTS))
         self.assertAlmostEqual(whole / (OUTPUT_TOTAL / GAIN), 1.0, delta=0.02)
 
@@ -93,19 +92,14 @@ class Log(unittest.TestCase):
 
     def test_missing_figure_fails(self):
         print("noise: a missing chain figure or comparator mark fails")
-        for old, new in (("noise_chain23 = ", "noise_chain23 "), ("comparator_noise_follows", "")):
+        for old, new in (("noise_chain = ", "noise_chain "), ("noise_reset2 = ", "noise_reset2 "),
+                         ("comparator_noise_follows", "")):
             with self.assertRaises(model.BenchError, msg=old):
                 model.noise_values(self.noise_log().replace(old, new), self.spectrum(), known_network(), 100.0,
                                    INSTANCES)
 
     def test_garbled_figure_fails(self):
         text = self.noise_log().replace("comparator_gain = 4.0e+02", "comparator_gain = nan")
-        with self.assertRaises(model.BenchError):
-            model.noise_values(text, self.spectrum(), known_network(), 100.0, INSTANCES)
-
-    def test_chain_without_covariance_fails(self):
-        print("noise: chain figures that no covariance gives fail")
-        text = self.noise_log().replace("noise_chain13 = 6.5e-05", "noise_chain13 = 1.2e-04")
         with self.assertRaises(model.BenchError):
             model.noise_values(text, self.spectrum(), known_network(), 100.0, INSTANCES)
 
@@ -153,43 +147,52 @@ class Spectrum(unittest.TestCase):
         self.assertGreater(split["noise_comparator_frame_v"] / sum(split.values()), 0.98)
 
 
-class Chain(unittest.TestCase):
+class Groups(unittest.TestCase):
     @staticmethod
     def evaluate(expression, voltages):
-        total = 0.0
-        for sign, weight, node in re.findall(r"([-+]?)\s*([0-9.eE+-]+)\*v\((\w+)\)", expression):
-            total += (-1 if sign == "-" else 1) * float(weight) * voltages.get(node, 0.0)
-        return total
+        """Value of a B-source expression of node voltages, parentheses and all."""
+        python = re.sub(r"v\((\w+)\)", lambda match: repr(voltages.get(match.group(1), 0.0)), expression)
+        if re.search(r"[a-uw-z_]", python.replace("e-", "").replace("e+", "")):
+            raise AssertionError("unread term in %r" % expression)
+        return eval(python, {"__builtins__": {}})
 
     def test_probes_read_group_voltages(self):
-        print("chain: each probe reads its group's voltage, and a plate step alone leaves node 1's unchanged")
+        print("groups: each reset probe reads its group's voltage, the chain probe node 1's less node 3's")
         values = known_network()
-        for side in model.SIDES:
-            probes = model.group_probes(values, side)
-            voltages = {"n1" + side: 0.3, "r2" + side: 0.3, "n2" + side: -0.2, "r3" + side: -0.2, "n3" + side: 0.7}
-            for probe, want in zip(probes, (0.3, -0.2, 0.7)):
-                self.assertAlmostEqual(self.evaluate(probe, voltages), want, places=7)
-            group1 = model.chain_groups(values, side)[0]
-            voltages = {"n1" + side: model.c1_total(values, side) / group1,
-                        "r2" + side: model.c1_total(values, side) / group1}
-            voltages.update({"b%d%s" % (segment, side): 1.0 for segment in range(len(model.SEGMENT_UNITS))})
-            self.assertAlmostEqual(self.evaluate(probes[0], voltages), 0.0, places=7)
+        probes = model.noise_probes(values)
+        # Each group moves with the other held, as C3F is counted in full in both
+        group_a, group_b = {}, {}
+        for side, sign in (("p", 1), ("n", -1)):
+            group_a.update({"%s%s" % (node, side): sign * 0.3 for node in ("n1", "n3", "r3")})
+            group_b.update({"%s%s" % (node, side): sign * 0.2 for node in ("n2", "r2")})
+        self.assertAlmostEqual(self.evaluate(probes["reset"], group_a), 0.6, places=7)
+        self.assertAlmostEqual(self.evaluate(probes["reset2"], group_b), 0.4, places=7)
+        self.assertAlmostEqual(self.evaluate(probes["chain"], group_a), 0.0, places=7)
+        group_a.update({"n1p": 0.5})
+        self.assertAlmostEqual(self.evaluate(probes["chain"], group_a), 0.2, places=7)
 
-    def test_kt_between_uncoupled_groups(self):
-        print("chain: kT/C between groups without C3F")
+    def test_plate_step_alone_leaves_node_1_unchanged(self):
         values = known_network()
-        values.update({"c3f_p": 0.0, "c3f_n": 0.0})
+        probes = model.noise_probes(values)
+        groups = model.group_capacitances(values, "p")
+        voltages = {"n1p": model.c1_total(values, "p") / groups["node1"]}
+        voltages.update({"b%dp" % segment: 1.0 for segment in range(len(model.SEGMENT_UNITS))})
+        self.assertAlmostEqual(self.evaluate(probes["chain"], voltages), 0.0, places=7)
+
+    def test_kt_of_the_groups(self):
+        print("groups: kT/C of each probe from its groups' capacitances")
+        values = known_network()
         energy = model.kt(27.0)
-        want = 0.0
-        for side in model.SIDES:
-            group1, group2, _, _ = model.chain_groups(values, side)
-            want += energy * (1 / group1 + 1 / group2)
-        self.assertAlmostEqual(model.chain_kt_v(values, 27.0, "chain12") / math.sqrt(want), 1.0, places=9)
+        groups = {side: model.group_capacitances(values, side) for side in model.SIDES}
+        want = sum(energy / groups[side]["b"] for side in model.SIDES)
+        self.assertAlmostEqual(model.group_kt_v(values, 27.0, "reset2") / math.sqrt(want), 1.0, places=9)
+        want = sum(energy * (1 / groups[side]["node1"] + 1 / groups[side]["node3"]) for side in model.SIDES)
+        self.assertAlmostEqual(model.group_kt_v(values, 27.0, "chain") / math.sqrt(want), 1.0, places=9)
 
     def test_design_estimate_agrees(self):
         values = design_params.estimate(cap_corner="high", temperature_c=100.0)
-        for name in model.CHAIN_STEPS:
-            self.assertAlmostEqual(values["noise_%s_v" % name] / model.chain_kt_v(values, 100.0, name), 1.0, places=6)
+        for name in ("reset", "reset2", "chain"):
+            self.assertAlmostEqual(values["noise_%s_v" % name] / model.group_kt_v(values, 100.0, name), 1.0, places=6)
 
 
 class Pooled(unittest.TestCase):

@@ -49,7 +49,8 @@ class Reader(unittest.TestCase):
         self.assertEqual(cr_only["noise_reset_v"], 0.0)
         self.assertEqual(cr_only["noise_comparator_v"], 0.0)
         self.assertEqual(cr_only["noise_comparator_frame_v"], 0.0)
-        self.assertEqual(cr_only["noise_chain12_v"], 0.0)
+        self.assertEqual(cr_only["noise_chain_v"], 0.0)
+        self.assertEqual(cr_only["noise_reset2_v"], 0.0)
         self.assertEqual(cr_only["noise_cr2_v"], values["noise_cr2_v"])
         self.assertGreater(cr_only["noise_cr3_v"], 0.0)
         with self.assertRaises(params.ParamsError):
@@ -66,10 +67,9 @@ class Reader(unittest.TestCase):
         self.assertEqual(sum(len(names) for names in params.SOURCES.values()), len(set(params.NOISE_NAMES)))
 
     def test_bad_noise_figures(self):
-        print("params: a negative noise figure and chain figures without a covariance fail")
+        print("params: a negative noise figure fails")
         values = design_params.estimate()
-        for name, value in (("noise_comparator_1mhz_v", -1e-6),
-                            ("noise_chain13_v", values["noise_chain12_v"] + values["noise_chain23_v"] + 1e-6)):
+        for name, value in (("noise_comparator_1mhz_v", -1e-6), ("noise_chain_v", -1e-9)):
             changed = dict(values)
             changed[name] = value
             with self.assertRaises(params.ParamsError, msg=name):
@@ -98,7 +98,7 @@ class ModelReader(unittest.TestCase):
     def test_missing_line_fails(self):
         print("model reader: a missing line stops the model")
         text = "\n".join(line for line in good_text().splitlines() if not line.startswith("c1_4_p"))
-        with self.assertRaisesRegex(run.RunError, "49 of the 50"):
+        with self.assertRaisesRegex(run.RunError, "48 of the 49"):
             self.model_only(text)
 
     def test_garbled_line_fails(self):
