@@ -9,6 +9,8 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "bench"))
 import trim_search  # noqa: E402
 
+CORNER = {"temp": 100.0, "vdd": 1.9}
+TESTER = {"temp": 27.0, "vdd": 1.8}
 RESOLUTION_MV = 2 * trim_search.HALF_WINDOW_MV / 2 ** trim_search.STEPS
 
 
@@ -16,15 +18,23 @@ def linear_offsets(centre, step):
     return [centre - step * (code - trim_search.MIDDLE_CODE) for code in range(trim_search.CODES)]
 
 
-def comparator(offsets):
-    """Fake comparator: high when the level is above the code's own offset."""
-    return lambda levels: [level > offset for level, offset in zip(levels, offsets)]
+def comparator(corner, tester=None):
+    """Fake comparator: high when the level is above the code's own offset at that temperature."""
+    def decide(conditions, codes, levels):
+        offsets = corner if tester is None or conditions == CORNER else tester
+        return [level > offsets[code] for code, level in zip(codes, levels)]
+    return decide
 
 
-def wave_with_highs(high_codes, vdd=1.8):
+def run_search(corner, tester=None):
+    state = trim_search.new_state(CORNER, TESTER if tester else CORNER, 1.35)
+    return trim_search.search(state, comparator(corner, tester))
+
+
+def wave_with_highs(high_codes, vdd=1.8, codes=trim_search.CODES):
     """D high from just after the strobe of each listed code until the next strobe."""
     times, values = [0.0], [0.0]
-    for code, read in enumerate(trim_search.read_times_ns()):
+    for code, read in enumerate(trim_search.read_times_ns(codes)):
         strobe = read - trim_search.READ_NS
         level = vdd if code in high_codes else 0.0
         times += [(strobe + 1) * 1e-9, (strobe + 1.2) * 1e-9]
@@ -35,38 +45,67 @@ def wave_with_highs(high_codes, vdd=1.8):
 
 
 class Search(unittest.TestCase):
-    def test_finds_known_offsets(self):
-        print("search: offsets on a 1.1 mV line about +3.3 mV")
+    def test_finds_the_best_code_and_its_offset(self):
+        print("search: 1.1 mV line about +3.3 mV, best code 11 at +0.0 mV")
         truth = linear_offsets(3.3, 1.1)
-        found = trim_search.search(comparator(truth))
-        for code, (got, want) in enumerate(zip(found, truth)):
-            self.assertAlmostEqual(got, want, delta=RESOLUTION_MV / 2 + 1e-9, msg="code %d" % code)
+        state = run_search(truth)
+        result = trim_search.figures(state)
+        self.assertEqual(result["best"], 11)
+        self.assertAlmostEqual(result["offset_trimmed_mv"], abs(truth[11]), delta=RESOLUTION_MV / 2)
+        self.assertEqual(result["held"], 11)
 
-    def test_finds_negative_offsets(self):
-        print("search: offsets on a 0.9 mV line about -4.05 mV")
-        truth = linear_offsets(-4.05, 0.9)
-        found = trim_search.search(comparator(truth))
-        self.assertAlmostEqual(found[8], -4.05, delta=RESOLUTION_MV / 2 + 1e-9)
-        self.assertAlmostEqual(found[0], -4.05 + 7.2, delta=RESOLUTION_MV / 2 + 1e-9)
+    def test_bisects_a_few_codes_only(self):
+        truth = linear_offsets(-4.2, 0.9)
+        state = run_search(truth)
+        bisected = sorted(trim_search.found(state, "corner"))
+        self.assertEqual(bisected, [0, 2, 3, 4, 8, 15])
+        self.assertLessEqual(state["rounds"], 2 * trim_search.STEPS)
 
-    def test_inverted_decisions_do_not_pass(self):
-        truth = linear_offsets(3.3, 1.1)
-        inverted = lambda levels: [not above for above in comparator(truth)(levels)]
-        with self.assertRaises(ValueError):
-            trim_search.search(inverted)
+    def test_range_codes_give_the_ratio(self):
+        truth = linear_offsets(2.0, 1.25)
+        result = trim_search.figures(run_search(truth))
+        self.assertAlmostEqual(result["offset_over_range"], 2.0 / 8.75, delta=0.01)
+
+    def test_tester_code_read_at_the_corner(self):
+        print("search: step 1.15 mV at 27 C and 1.34 mV at the corner, +3.0 mV at code 8")
+        corner = linear_offsets(3.0, 1.34)
+        tester = linear_offsets(3.0, 1.15)
+        result = trim_search.figures(run_search(corner, tester))
+        self.assertEqual((result["best"], result["held"]), (10, 11))
+        self.assertAlmostEqual(result["offset_trimmed_mv"], abs(corner[10]), delta=RESOLUTION_MV / 2)
+        self.assertAlmostEqual(result["offset_held_mv"], abs(corner[11]), delta=RESOLUTION_MV / 2)
+
+    def test_tester_code_below_the_corner_best(self):
+        print("search: the tester picks code 10, the corner's best is code 9")
+        corner = [value - 0.3 for value in linear_offsets(2.0, 1.34)]
+        tester = linear_offsets(2.0, 1.1)
+        result = trim_search.figures(run_search(corner, tester))
+        self.assertEqual((result["best"], result["held"]), (9, 10))
+        self.assertAlmostEqual(result["offset_held_mv"], abs(corner[10]), delta=RESOLUTION_MV / 2)
+
+    def test_same_conditions_need_no_second_search(self):
+        state = run_search(linear_offsets(1.0, 1.25))
+        self.assertEqual(trim_search.found(state, "tester"), {})
+        self.assertEqual(trim_search.figures(state)["held"], trim_search.figures(state)["best"])
+
+    def test_code_off_the_line_is_searched_again(self):
+        print("search: code 9 alone 3 mV off the line")
+        truth = linear_offsets(0.0, 1.25)
+        truth[9] -= 3.0
+        state = run_search(truth)
+        self.assertAlmostEqual(trim_search.found(state, "corner")[9], truth[9], delta=RESOLUTION_MV / 2)
 
     def test_offset_beyond_window_raises(self):
         print("search: mid-code offset of 15 mV, past the window")
-        truth = linear_offsets(15.0, 1.5)
         with self.assertRaises(ValueError):
-            trim_search.search(comparator(truth))
+            run_search(linear_offsets(15.0, 1.5))
 
-    def test_one_code_beyond_its_window_raises(self):
-        print("search: code 3 alone 9 mV off the line")
-        truth = linear_offsets(0.0, 1.25)
-        truth[3] -= 9.0
+    def test_inverted_decisions_do_not_pass(self):
+        state = trim_search.new_state(CORNER, CORNER, 1.35)
+        truth = linear_offsets(3.3, 1.1)
+        inverted = lambda *round_: [not above for above in comparator(truth)(*round_)]
         with self.assertRaises(ValueError):
-            trim_search.search(comparator(truth))
+            trim_search.search(state, inverted)
 
     def test_windows_follow_the_trim_line(self):
         print("search: windows centred on the nominal trim line")
@@ -91,58 +130,58 @@ class Search(unittest.TestCase):
             trim_search.bisect_step([(-1.0, 1.0)], [True, False])
 
 
-class Figures(unittest.TestCase):
+class CodeChoice(unittest.TestCase):
     def test_best_code_both_orders(self):
-        self.assertEqual(trim_search.best_code([0.5, -0.3]), 1)
-        self.assertEqual(trim_search.best_code([-0.3, 0.5]), 0)
-        self.assertEqual(trim_search.best_code([0.41, -0.4, 0.9]), 1)
-        self.assertEqual(trim_search.best_code([-0.41, 0.4, 0.9]), 1)
+        self.assertEqual(trim_search.best_code({4: 0.5, 5: -0.3}), 5)
+        self.assertEqual(trim_search.best_code({4: -0.3, 5: 0.5}), 4)
+        self.assertEqual(trim_search.best_code({0: 0.41, 1: -0.4, 2: 0.9}), 1)
+        self.assertEqual(trim_search.best_code({0: -0.41, 1: 0.4, 2: 0.9}), 1)
+
+    def test_best_code_of_nothing_raises(self):
+        with self.assertRaises(ValueError):
+            trim_search.best_code({})
+
+    def test_neighbours_of_the_guess_first(self):
+        self.assertEqual(trim_search.codes_to_find({0: 9.0, 8: 0.5, 15: -8.0}, 8), [7, 9])
+        self.assertEqual(trim_search.codes_to_find({0: 9.0, 8: 4.0, 15: -5.0}, 11), [10, 11, 12])
+        self.assertEqual(trim_search.codes_to_find({0: 1.0, 15: -18.0}, 0), [1])
+
+    def test_search_walks_toward_the_smaller_neighbour(self):
+        print("codes: best found code at the edge of the found ones, either side")
+        self.assertEqual(trim_search.codes_to_find({7: 0.9, 8: 0.2, 9: -0.1}, 8), [10])
+        self.assertEqual(trim_search.codes_to_find({7: 0.1, 8: -0.2, 9: -0.9}, 8), [6])
+        self.assertEqual(trim_search.codes_to_find({7: 0.9, 8: 0.2, 9: -0.6}, 8), [])
+
+    def test_line_between_and_beyond_found_codes(self):
+        known = {0: 10.0, 8: 0.0, 15: -7.0}
+        self.assertAlmostEqual(trim_search.line_offset(known, 4), 5.0, places=9)
+        self.assertAlmostEqual(trim_search.line_offset(known, 12), -4.0, places=9)
+        self.assertAlmostEqual(trim_search.line_offset({3: 1.0, 5: -1.0}, 7), -3.0, places=9)
+        self.assertAlmostEqual(trim_search.line_offset({3: 1.0, 5: -1.0}, 0), 4.0, places=9)
+        with self.assertRaises(ValueError):
+            trim_search.line_offset({3: 1.0}, 4)
 
     def test_ratio_positive_offset(self):
-        offsets = linear_offsets(2.0, 1.25)
+        offsets = dict(enumerate(linear_offsets(2.0, 1.25)))
         self.assertAlmostEqual(trim_search.offset_over_range(offsets), 2.0 / 8.75, places=9)
 
     def test_ratio_negative_offset(self):
-        offsets = linear_offsets(-3.0, 1.25)
+        offsets = dict(enumerate(linear_offsets(-3.0, 1.25)))
         self.assertAlmostEqual(trim_search.offset_over_range(offsets), -3.0 / 10.0, places=9)
 
     def test_ratio_with_reversed_trim(self):
-        offsets = linear_offsets(2.0, -1.25)
+        offsets = dict(enumerate(linear_offsets(2.0, -1.25)))
         self.assertAlmostEqual(trim_search.offset_over_range(offsets), 2.0 / 10.0, places=9)
 
     def test_ratio_without_reach_raises(self):
         with self.assertRaises(ValueError):
-            trim_search.offset_over_range([1.0] * trim_search.CODES)
+            trim_search.offset_over_range(dict.fromkeys(range(trim_search.CODES), 1.0))
 
-
-class Line(unittest.TestCase):
-    def test_line_of_known_offsets(self):
-        print("line: intercept and slope of a clean ramp")
-        intercept, slope = trim_search.trim_line(linear_offsets(2.0, 1.25))
-        self.assertAlmostEqual(slope, -1.25, places=9)
-        self.assertAlmostEqual(intercept, 12.0, places=9)
-
-    def test_clean_ramp_has_no_code_off_the_line(self):
-        self.assertEqual(trim_search.codes_off_line(linear_offsets(-1.0, 1.25)), [])
-
-    def test_code_off_the_line_either_way(self):
-        print("line: code 15 or code 0 displaced by 0.8 step, up and down")
-        for code in (0, 15):
-            for sign in (1, -1):
-                offsets = linear_offsets(0.5, 1.25)
-                offsets[code] += sign * 0.8 * 1.25
-                self.assertEqual(trim_search.codes_off_line(offsets), [code], msg="%d %d" % (code, sign))
-
-    def test_code_just_inside_half_a_step_stays(self):
-        offsets = linear_offsets(0.5, 1.25)
-        offsets[7] += 0.3 * 1.25
-        self.assertEqual(trim_search.codes_off_line(offsets), [])
-
-    def test_flat_or_short_input_raises(self):
-        with self.assertRaises(ValueError):
-            trim_search.codes_off_line([1.0] * trim_search.CODES)
-        with self.assertRaises(ValueError):
-            trim_search.trim_line([1.0, 2.0])
+    def test_staircase_line_marks_codes_not_bisected(self):
+        line = trim_search.staircase_line({0: 9.5, 8: -0.25})
+        fields = line.split()
+        self.assertEqual(len(fields), trim_search.CODES)
+        self.assertEqual((fields[0], fields[8], fields[1]), ("9.500", "-0.250", "nan"))
 
 
 class Wave(unittest.TestCase):
@@ -214,39 +253,63 @@ class Wave(unittest.TestCase):
 class Callback(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
-        trim_search.save_state(self.folder, {
-            "bounds": trim_search.start_bounds(), "step": 0, "steps": trim_search.STEPS,
-            "vdd": 1.8, "vrefp": 1.35, "error": None})
+        self.state = trim_search.new_state(CORNER, TESTER, 1.35)
+        trim_search.plan_next(self.folder, self.state)
 
-    def test_step_updates_state_and_plan(self):
-        times, values = wave_with_highs(set(range(9, 16)))
+    def write_wave(self, text):
         with open(os.path.join(self.folder, trim_search.WAVE), "w") as handle:
-            handle.write("".join("%.6e %.6g\n" % pair for pair in zip(times, values)))
+            handle.write(text)
+
+    def plan(self):
+        with open(os.path.join(self.folder, trim_search.PLAN)) as handle:
+            return handle.read().splitlines()
+
+    def test_first_plan_sets_the_corner_and_runs(self):
+        plan = self.plan()
+        self.assertEqual(plan[:3], ["*ng_script", "set temp=100", "alter vdd dc=1.9"])
+        self.assertTrue(plan[3].startswith("alter @vstrobe[pwl] = [ "))
+        self.assertTrue(plan[4].startswith("alter @vinp[pwl] = [ "))
+        self.assertTrue(plan[-1].startswith("tran "))
+        self.assertEqual(self.state["stage"]["codes"], list(trim_search.RANGE_CODES))
+
+    def test_step_halves_the_intervals(self):
+        times, values = wave_with_highs({1, 2}, vdd=1.9, codes=3)
+        self.write_wave("".join("%.6e %.6g\n" % pair for pair in zip(times, values)))
         self.assertEqual(trim_search.step(self.folder), 0)
         state = trim_search.load_state(self.folder)
-        self.assertEqual(state["step"], 1)
-        start = trim_search.start_bounds()
-        middles = trim_search.levels(start)
-        expected = [(middle, high) for (low, high), middle in zip(start[:9], middles[:9])]
-        expected += [(low, middle) for (low, high), middle in zip(start[9:], middles[9:])]
-        self.assertEqual([tuple(pair) for pair in state["bounds"]], expected)
-        with open(os.path.join(self.folder, trim_search.PLAN)) as handle:
-            plan = handle.read().splitlines()
-        self.assertEqual(plan[0], "*ng_script")
-        self.assertTrue(plan[1].startswith("alter @vinp[pwl] = [ "))
-        self.assertTrue(plan[2].startswith("alter @vinn[pwl] = [ "))
+        self.assertEqual(state["stage"]["step"], 1)
+        self.assertEqual([tuple(pair) for pair in state["stage"]["bounds"]],
+                         [(10.0, 18.0), (-8.0, 0.0), (-16.75, -8.75)])
+
+    def test_trim_bits_follow_the_codes(self):
+        codes = [0, 8, 15]
+        for bit in range(4):
+            points = trim_search.trim_points(codes, bit, 1.8)
+            times = [time * 1e-9 for time, _ in points] + [1e-5]
+            levels = [value for _, value in points] + [points[-1][1]]
+            for code, read in zip(codes, trim_search.read_times_ns(len(codes))):
+                strobe = (read - trim_search.READ_NS) * 1e-9
+                self.assertEqual(trim_search.sample(times, levels, strobe), 1.8 if (code >> bit) & 1 else 0.0)
 
     def test_missing_wave_stops_the_run(self):
         self.assertEqual(trim_search.step(self.folder), 1)
         state = trim_search.load_state(self.folder)
         self.assertTrue(state["error"])
-        self.assertEqual(state["step"], 0)
-        with open(os.path.join(self.folder, trim_search.PLAN)) as handle:
-            self.assertEqual(handle.read().split(), ["*ng_script", "quit"])
+        self.assertEqual(state["stage"]["step"], 0)
+        self.assertEqual(self.plan(), ["*ng_script", "quit"])
 
-    def test_state_round_trip(self):
-        with open(os.path.join(self.folder, trim_search.STATE)) as handle:
-            self.assertEqual(json.load(handle)["steps"], trim_search.STEPS)
+    def test_garbled_wave_stops_the_run(self):
+        self.write_wave("0.0 0.1\n1e-9 nan?\n")
+        self.assertEqual(trim_search.step(self.folder), 1)
+        self.assertIn("not numeric", trim_search.load_state(self.folder)["error"])
+        self.assertEqual(self.plan(), ["*ng_script", "quit"])
+
+    def test_finished_search_quits(self):
+        state = run_search(linear_offsets(1.0, 1.25), linear_offsets(1.0, 1.1))
+        self.assertTrue(state["done"])
+        trim_search.plan_next(self.folder, state)
+        self.assertEqual(self.plan(), ["*ng_script", "quit"])
+        self.assertTrue(trim_search.load_state(self.folder)["done"])
 
 
 if __name__ == "__main__":
