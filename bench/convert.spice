@@ -58,6 +58,10 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst_n mode1 mode0 trim3 trim2 trim1 tri
 
 .control
 set num_threads=1
+* XSPICE cuts trtol from 7 to 1 for the whole circuit once d_cosim and its
+* bridges are in it, which nearly triples the time points of every cycle.
+* xtrtol restores the default that the transistor benches without XSPICE use.
+set xtrtol=7
 save vdd vrefp vrefn vcm vinp vinn done i(Vdd) i(Vrefp) i(Vrefn) i(Vcm) i(Vinp) i(Vinn)
 + code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 over
 + coarse4 coarse3 coarse2 coarse1 coarse0

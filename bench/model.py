@@ -731,6 +731,7 @@ def convert_deck(paths, vin, netlist_text):
     read = ["%s" % name for name in CODE_BITS + COARSE_BITS + FINE_BITS]
     control = [".control",
                "set num_threads=1",
+               "set xtrtol=7",
                "save vdd done xdut.sample " + " ".join(read),
                "run",
                "let vhalf = vdd[0]/2",
