@@ -129,6 +129,12 @@ def offset_over_range(known, middle=MIDDLE_CODE, last=CODES - 1):
     return centre / reach
 
 
+def codes_out_of_order(known):
+    """Codes found whose offset is not below that of the next lower code found."""
+    codes = sorted(known)
+    return [high for low, high in zip(codes, codes[1:]) if known[high] >= known[low]]
+
+
 # Search plan
 
 def new_state(corner, tester, vrefp):
@@ -145,6 +151,10 @@ def found(state, where):
 def same_conditions(state):
     corner, tester = state["conditions"]["corner"], state["conditions"]["tester"]
     return corner["temp"] == tester["temp"] and corner["vdd"] == tester["vdd"]
+
+
+def window(centre, half):
+    return (centre - half, centre + half)
 
 
 def stage(where, codes, windows, steps, wide=False):
@@ -185,10 +195,6 @@ def plan_stage(state):
     if held not in corner:
         return stage("corner", [held], [window(line_offset(corner, held), NEAR_HALF_MV)], NEAR_STEPS)
     return None
-
-
-def window(centre, half):
-    return (centre - half, centre + half)
 
 
 def next_round(state):
@@ -517,6 +523,8 @@ def main():
     print("best code %d, tester's code %d, step %.3f mV, %d transients"
           % (result["best"], result["held"], (corner_found[0] - corner_found[CODES - 1]) / (CODES - 1),
              state["rounds"]))
+    disorder = codes_out_of_order(corner_found) + codes_out_of_order(found(state, "tester"))
+    print("codes whose offset does not fall with the code: %s" % (" ".join(str(code) for code in disorder) or "none"))
     print("offsets within +-%.3f mV of the bisection's centre" % resolution)
     print("offset_trimmed_mv = %.4f" % result["offset_trimmed_mv"])
     print("offset_over_range = %.4f" % result["offset_over_range"])

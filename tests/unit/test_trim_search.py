@@ -177,6 +177,12 @@ class CodeChoice(unittest.TestCase):
         with self.assertRaises(ValueError):
             trim_search.offset_over_range(dict.fromkeys(range(trim_search.CODES), 1.0))
 
+    def test_codes_out_of_order_either_way(self):
+        print("codes: code 9 above code 8, then code 8 below code 9 by too much")
+        self.assertEqual(trim_search.codes_out_of_order({0: 9.0, 8: 0.2, 9: 0.3, 15: -8.0}), [9])
+        self.assertEqual(trim_search.codes_out_of_order({7: 1.0, 8: -3.0, 9: -2.0}), [9])
+        self.assertEqual(trim_search.codes_out_of_order({0: 9.0, 8: 0.2, 15: -8.0}), [])
+
     def test_staircase_line_marks_codes_not_bisected(self):
         line = trim_search.staircase_line({0: 9.5, 8: -0.25})
         fields = line.split()
