@@ -12,9 +12,12 @@ HALF_WINDOW_MV = 8.0
 STEPS = 7
 
 # Codes near the best one, bisected about the line through the codes already found
-NEAR_HALF_MV = 2.0
-NEAR_STEPS = 6
-TESTER_HALF_MV = 3.0
+# Over 150 samples a near code lay at most 0.16 mV from that line, and the
+# tester's offset at most 0.24 mV from the corner's. A code outside its window
+# is bisected again over the whole window.
+NEAR_HALF_MV = 1.0
+TESTER_HALF_MV = 1.5
+NEAR_STEPS = 5
 RANGE_CODES = (0, MIDDLE_CODE, CODES - 1)
 
 # A tester trims once, at room temperature and nominal supply
