@@ -22,16 +22,16 @@ export POST_CTS_TCL           = $(EURZA_ROOT)/flow/post_cts.tcl
 
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.55
+export ADDER_MAP_FILE  :=
 
 # Space the cells for the router
-# Two sites either side in global placement and one in detailed placement
-# halve the first routing pass's met1 shorts and its passes' time, for 15 %
-# more wire.
+# Two sites either side in global placement and one in detailed placement cut
+# the first routing pass's violations by a third and the detailed routing time
+# by 40 %, for 15 % more wire.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Route with the pin access that global routing has already made
-# The stock detailed_route call repeats the pin access, about a minute of CPU
-# on one thread. These are its other arguments unchanged.
+# The stock detailed_route call repeats it, 30 s to a minute of CPU on one
+# thread. The other arguments are the stock ones.
 export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
-export ADDER_MAP_FILE  :=
