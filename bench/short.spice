@@ -55,6 +55,8 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst_n mode1 mode0 trim3 trim2 trim1 tri
 
 .control
 set num_threads=1
+* XSPICE cuts trtol to 1 for the whole circuit; restore the default
+set xtrtol=7
 save vdd done bit bit_valid i(Vinp) i(Vinn)
 + code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 over
 + coarse4 coarse3 coarse2 coarse1 coarse0
