@@ -51,7 +51,12 @@ def unit_capacitance(cap_corner):
     return area * UNIT_SIDE_UM ** 2 + fringe * 4 * UNIT_SIDE_UM
 
 
-def estimate(c2_units=56, c3_units=24, c3f_units=5, cr2_units=1, cr3_units=1, cap_corner="typical",
+# Drawn loop sizes in units a side, as in the capacitor network's schematic
+DRAWN = {"c2_units": 40, "c3_units": 36, "c3f_units": 7, "cr2_units": 1, "cr3_units": 2}
+
+
+def estimate(c2_units=DRAWN["c2_units"], c3_units=DRAWN["c3_units"], c3f_units=DRAWN["c3f_units"],
+             cr2_units=DRAWN["cr2_units"], cr3_units=DRAWN["cr3_units"], cap_corner="typical",
              temperature_c=27.0, cr_scale=1.0, c3_scale=1.0, mismatch_seed=None, offset_v=0.0,
              trim_step_v=TRIM_STEP_V, comparator_noise_v=COMPARATOR_NOISE_V, seed=1,
              vrefp=1.35, vrefn=0.45, vcm=0.9):
@@ -107,11 +112,11 @@ def reset_groups(values, side):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", required=True)
-    parser.add_argument("--c2", type=int, default=56, help="C2 units")
-    parser.add_argument("--c3", type=int, default=24, help="C3 units")
-    parser.add_argument("--c3f", type=int, default=5, help="units of C3 with the bottom plate on node 2")
-    parser.add_argument("--cr2", type=int, default=1, help="Cr2 units")
-    parser.add_argument("--cr3", type=int, default=1, help="Cr3 units")
+    parser.add_argument("--c2", type=int, default=DRAWN["c2_units"], help="C2 units")
+    parser.add_argument("--c3", type=int, default=DRAWN["c3_units"], help="C3 units")
+    parser.add_argument("--c3f", type=int, default=DRAWN["c3f_units"], help="units of C3 with the bottom plate on node 2")
+    parser.add_argument("--cr2", type=int, default=DRAWN["cr2_units"], help="Cr2 units")
+    parser.add_argument("--cr3", type=int, default=DRAWN["cr3_units"], help="Cr3 units")
     parser.add_argument("--cap", choices=sorted(MIM_CORNERS), default="typical", help="kit MIM corner")
     parser.add_argument("--temperature", type=float, default=27.0)
     parser.add_argument("--cr-scale", type=float, default=1.0, help="factor on Cr2 and Cr3")

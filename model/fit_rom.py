@@ -127,11 +127,11 @@ def main(argv=None):
     parser.add_argument("--out", default=DEFAULT_OUT)
     parser.add_argument("--conversions", type=int, default=TRAINING_CONVERSIONS, help="a training point")
     parser.add_argument("--build")
-    parser.add_argument("--c2", type=int, default=56)
-    parser.add_argument("--c3", type=int, default=24)
-    parser.add_argument("--c3f", type=int, default=5)
-    parser.add_argument("--cr2", type=int, default=1)
-    parser.add_argument("--cr3", type=int, default=1)
+    parser.add_argument("--c2", type=int, default=design_params.DRAWN["c2_units"])
+    parser.add_argument("--c3", type=int, default=design_params.DRAWN["c3_units"])
+    parser.add_argument("--c3f", type=int, default=design_params.DRAWN["c3f_units"])
+    parser.add_argument("--cr2", type=int, default=design_params.DRAWN["cr2_units"])
+    parser.add_argument("--cr3", type=int, default=design_params.DRAWN["cr3_units"])
     args = parser.parse_args(argv)
 
     sizes = {"c2_units": args.c2, "c3_units": args.c3, "c3f_units": args.c3f,
