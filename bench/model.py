@@ -647,8 +647,9 @@ def sharing_errors(steps, tolerance=SHARING_TOLERANCE, scales=None):
     """Events whose simulated step differs from the charge equations by more than the tolerance.
 
     The error is a share of the step itself, or of the event's scale where one
-    is given: a change between two runs is judged against the larger of its
-    two steps, since the tolerance is a share of each step.
+    is given. A change between two runs is judged against the sum of its two
+    steps' sizes, which bounds it when each step is held within the tolerance
+    of its own size.
     """
     failed = []
     for event, (simulated, predicted) in steps.items():
@@ -1315,16 +1316,16 @@ def extract(paths, settings, netlist_text):
     failed = []
     for first, second in SHARING_PAIRS:
         changes = step_changes(steps[first], steps[second])
-        scales = {event: max(abs(steps[first][event][1]), abs(steps[second][event][1])) for event in changes}
+        scales = {event: abs(steps[first][event][1]) + abs(steps[second][event][1]) for event in changes}
         for event, (simulated, predicted) in changes.items():
             progress("charge sharing, %s less %s step, %s: %.4f mV simulated, %.4f mV from the charge equations "
-                     "(%+.2f %% of the larger step)" % (first, second, labels[event], simulated * 1e3,
+                     "(%+.2f %% of the two steps)" % (first, second, labels[event], simulated * 1e3,
                                                         predicted * 1e3,
                                                         100 * step_error(simulated, predicted, scales[event])))
-        failed += ["%s less %s step, %s %+.2f %% of the larger step" % (first, second, labels[event], 100 * error)
+        failed += ["%s less %s step, %s %+.2f %% of the two steps" % (first, second, labels[event], 100 * error)
                    for event, error in sharing_errors(changes, scales=scales)]
     if failed:
-        raise BenchError("charge sharing differs from the charge equations by more than %g %% of a step: %s"
+        raise BenchError("charge sharing differs from the charge equations by more than %g %% of its steps: %s"
                          % (100 * SHARING_TOLERANCE, "; ".join(failed)))
     for side in SIDES:
         progress("side %s loaded ratios with Cr2's transfer: Cr2/C1 %.5f, Cr2/C2 %.5f, Cr3/C3 %.5f"

@@ -273,7 +273,7 @@ class Transfer(unittest.TestCase):
             model.sharing_errors({"shared": (1.0, 0.0)})
 
     def test_change_judged_against_its_steps(self):
-        print("sharing check: a change between runs is judged as a share of the larger step")
+        print("sharing check: a change between runs is judged as a share of its two steps")
         changes = {"shared": (0.995, 1.0)}
         self.assertEqual(model.sharing_errors(changes, scales={"shared": 2.5}), [])
         failed = model.sharing_errors(changes, scales={"shared": 0.5})
