@@ -57,7 +57,7 @@ MODES = [
 
 FRAME = [
     ("0-7", "sample", "C1 bottom plates on VINP and VINN, top plates on VREFP; MODE and TRIM latched"),
-    ("8-12", "SAR", "nodes 1 to 3 joined, one bit a cycle"),
+    ("8-12", "SAR", "nodes 1 and 3 joined, node 2 held at its reset level, one bit a cycle"),
     ("13", "handoff", "chain opened while CLK is high, plates moved to k-1 or k+2 while CLK is low"),
     ("14-141", "fine", "128 loop cycles, one decision each"),
     ("142-143", "output", "CODE, COARSE and FINE updated, DONE pulsed"),
@@ -241,25 +241,28 @@ def plot_inl(plt, tables, run, path):
 def plot_noise(plt, tables, run, path):
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for name, rows in sorted(tables.items()):
+        deviations = []
         for vin in sorted({row["vin_v"] for row in rows}):
-            codes = [float(row["code"]) for row in rows if row["vin_v"] == vin and row["source"] == "all"]
-            if not codes:
-                continue
-            mean = sum(codes) / len(codes)
-            axis.hist([code - mean for code in codes], bins=range(-12, 13), histtype="step",
-                      label=f"{name}, {vin} V")
-    finish(plt, figure, axis, "code minus its mean (14-bit codes, 110 µV each)", "conversions",
-           f"Model noise, every source on (estimate from .noise)\n{run}", path, legend_size=6)
+            codes = [float(row["code"]) for row in rows if row["vin_v"] == vin and row["run"] == "all"]
+            if codes:
+                mean = sum(codes) / len(codes)
+                deviations += [code - mean for code in codes]
+        if not deviations:
+            raise ValueError(f"the noise run {name} holds no conversion with every source on")
+        axis.hist(deviations, bins=range(-8, 9), histtype="step", density=True, label=name)
+    finish(plt, figure, axis, "code minus its input's mean (14-bit codes, 110 µV each)", "share of conversions",
+           f"Model noise, every source on, pooled over a coarse step (estimate from .noise)\n{run}", path,
+           legend_size=5)
 
 
 def plot_trim(plt, curves, run, path):
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for corner in CORNERS:
         for index, offsets in enumerate(curves.get(corner, [])):
-            axis.plot(range(len(offsets)), offsets, linewidth=0.5, color=f"C{CORNERS.index(corner)}",
+            axis.plot(range(len(offsets)), offsets, "o", markersize=2, color=f"C{CORNERS.index(corner)}",
                       label=corner if index == 0 else None)
     finish(plt, figure, axis, "TRIM code", "comparator offset (mV)",
-           f"Offset against trim code, 30 mismatch samples a corner\n{run}", path)
+           f"Offset at the codes each trim search bisects, 30 mismatch samples a corner\n{run}", path)
 
 
 def spread(values):
@@ -300,7 +303,7 @@ def main():
     plots = {
         "datasheet_error.png": ("Code error of the transistor conversions at the five corners", plot_conversions, points),
         "datasheet_inl.png": ("INL of the model over a full-scale ramp", plot_inl, inl),
-        "datasheet_noise.png": ("Noise histogram of the model at ss_100C_1v70", plot_noise, noise),
+        "datasheet_noise.png": ("Noise histogram of the model at every corner", plot_noise, noise),
         "datasheet_trim.png": ("Comparator offset against trim code (extracted comparator)", plot_trim, curves),
     }
     for name, (_, draw, data) in plots.items():
@@ -339,7 +342,7 @@ def main():
          "routed controller, tt Liberty, the flow's default activity"),
         ("analog and controller power", (None, power.get("tt_27C_1v80", 0.0) + controller["controller_power_uw"], None),
          "µW", "sum of the two rows above at tt"),
-        ("input-referred noise", spread(per_corner("noise")), "µV rms", "model, estimate from .noise"),
+        ("input-referred noise", spread(per_corner("noise_corners")), "µV rms", "model, estimate from .noise, worst mismatch sample"),
         ("INL, 12-bit LSB", spread(per_corner("inl")), "LSB", "model, mismatched ratios"),
         ("code error", spread(error), "% of full scale", "transistors"),
         ("decision time at 1 mV", spread(per_corner("decision_time")), "ns", "extracted comparator"),
@@ -369,7 +372,7 @@ def main():
              "# Eurza datasheet", ""]
     lines += [" ".join(paragraph.split()) + "\n" for paragraph in DESCRIPTION.split("\n\n")]
     lines += ["## Key parameters", "",
-              f"Least, typical and greatest over the five corners of {run}. Noise is given at ss_100C_1v70 only.", "",
+              f"Least, typical and greatest over the five corners of {run}.", "",
               "| parameter | min | typ | max | unit | from |", "|---|---|---|---|---|---|"]
     for name, (least, typical, greatest), unit, source in key_rows:
         lines.append(f"| {name} | {number(least)} | {number(typical)} | {number(greatest)} | {unit} | {source} |")
