@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the plan went to reviewers who had no part in it and who had only the specification and the plan. DR1 to DR9 are failures they showed by working concrete cases through it, each with the fix that the plan took and the run that covers it now. DR10 to DR12 come from a second reading of the fixed plan. DR13 to DR17 come from a reading of the first converter as built, and DR18 to DR22 are the repairs made with them. DR23 to DR27 come from a review of the resized loop and the fitted decimator by a reviewer who had no part in them. Where a case is still open, it also stands in ``signoff/pending``.
+Before any design work the plan went to reviewers who had no part in it and who had only the specification and the plan. DR1 to DR9 are failures they showed by working concrete cases through it, each with the fix that the plan took and the run that covers it now. DR10 to DR12 come from a second reading of the fixed plan. DR13 to DR17 come from a reading of the first converter as built, and DR18 to DR22 are the repairs made with them. DR23 to DR27 come from a review of the resized loop and the fitted decimator by a reviewer who had no part in them. DR28 to DR43 come from a reading of the converter as first signed off, by two reviewers on the transistor netlists and on the model, a whole-frame transient (DR43), and a further reviewer who read the plan of the margin work (DR38 to DR42). Where a case is still open, it also stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +20,13 @@ Before any design work the plan went to reviewers who had no part in it and who 
    * - DR2
      - Noise at ss, 100 C: kT/C of the whole floating network, two Cr openings a cycle and node-3 noise referred by C_total/C_sample gave 190 µV with 34 units, over the 150 µV row.
      - high
-     - C1 of 102 units, Cr2 and Cr3 one unit each, comparator noise at most 60 µV, decimator trained on noisy conversions. DR23 later moved C2 to 56 units and C3 to 24.
-     - The ``model`` bench at ss_100C_1v70 prints ``noise_uv`` from 200 seeded conversions at each of two inputs, with the network reset, the Cr openings and the comparator injected at their nodes with their ``.noise`` magnitudes and printed apart (row ``noise``, 138.9 µV in ``make test``, of which the reset alone gives 77.2 µV, the Cr openings 145.1 µV and the comparator 79.7 µV, each with the code's quantization spread). The comparator alone is 61.8 µV at node 3, over the 60 µV budget (``signoff/pending``: ``comparator_noise``).
+     - C1 of 102 units, Cr2 and Cr3 one unit each, comparator noise at most 60 µV, decimator trained on noisy conversions. DR23 later moved C2 to 56 units and C3 to 24, and DR33 to 40 and 36 units with Cr3 of two units.
+     - The ``model`` bench at ss_100C_1v70 prints ``noise_uv``, pooled over 32,000 seeded conversions at 16 inputs, with every source (the two reset groups, JN's opening, the Cr openings and the comparator from 1 Hz) injected at its node with its ``.noise`` magnitude and each part printed as the total less the run without it (row ``noise``, DR28, DR29). The comparator is 65.2 µV at node 3 at ss_100C_1v70, over the 60 µV budget (``signoff/pending``: ``comparator_noise``).
    * - DR3
      - INL: fine error and capacitor mismatch added as a peak over a sigma exceeded the 0.44 mV LSB, and the MIM corner moved the Cr ratios by 2 to 4 %.
      - high
      - Every loop capacitor is drawn from the one 80 fF cell. The ROM is fitted on the loop parameters extracted at all five corners, each spread over ±4 % of the Cr and C3 ratios with its own C1 mismatch draws. Budgets are peaks.
-     - The ``model`` bench's INL ramp (8192 points over ±0.9 V) at all five corners with two mismatch samples each, printing the fine and mismatch parts apart (row ``inl``, 0.60 to 0.69 LSB in ``make test``, fine part 0.41 to 0.61 LSB, mismatch part 0.10 to 0.19 LSB). ``doc/loop_sizing.md`` records the ±4 % sweep of the sizes.
+     - The ``model`` bench's INL ramp (every 14-bit code over ±0.9 V, DR30) at all five corners with two mismatch samples each, printing the fine and mismatch parts apart (row ``inl``, 0.81 to 0.87 LSB after the resize). ``doc/loop_sizing.md`` records the ±4 % sweep of the sizes, and ``make inl-yield`` the INL over 100 draws (DR35).
    * - DR4
      - (k-1)·512 + FINE spans -512 to 16895, so +0.9 V wrapped to 0 and k = 0 wrapped to near 16383.
      - high
@@ -75,8 +75,8 @@ Before any design work the plan went to reviewers who had no part in it and who 
    * - DR13
      - CI budget: 18 conversions at 5 to 8 min, 150 trim searches at 16 to 24 s and the new benches, layout checks and model runs came to 173 to 259 CPU-minutes, over CI's 120-minute limit on a 2-core machine.
      - high
-     - The conversion bench measures the first frame after reset, whose sampling starts from the reset level, and integrates power over that frame. ngspice solves it with KLU and a 40 ns step limit, which left the code, the fine count and the handoff residues unchanged at tt. The trim search bisects 7 steps about the trim's nominal line.
-     - CPU time of one conversion at tt and at the slowest corner, and user and wall time of a clean-clone ``.ci/run``, recorded in the README.
+     - The conversion bench measures the first frame after reset, whose sampling starts from the reset level, and integrates power over that frame. ngspice solves it with KLU, a 40 ns step limit and, since DR38, the default truncation tolerance that XSPICE had cut. The trim search bisects only the codes that its rows need (DR38).
+     - CPU time of one conversion at tt (53 s, was 5 min 7 s on the machine of the earlier figure and 121 s on this one), of a trim sample (3.6 s at tt, 5.0 s at ss_m20C_1v70 with the 27 C search) and user and wall time of a clean-clone ``.ci/run``, recorded in the README.
    * - DR14
      - The planted circuit fault patched the trim DAC's device lines, which the trim rework rewrote, and once the comparator is extracted no converter bench simulates the trim DAC's schematic.
      - medium
@@ -130,13 +130,13 @@ Before any design work the plan went to reviewers who had no part in it and who 
    * - DR24
      - The model takes Cr2 from an AC capacitance. In a transient through the real P1 switch node 1 gives up 1.6 to 4.6 % more charge than that predicts at tt, ss and ff at 100 C, and 1.3 % less at ff at -20 C, while Cr2 keeps 1.2 to 1.6 % more swing than node 1. The INL is steep in this: Cr2 scaled by 1.046 at ff_100C_1v90 moves the fine INL from 0.50 to 0.77 LSB, and to 1.0 LSB with one mismatch draw. The tt agreement inputs barely see it (at most 2 codes).
      - medium
-     - Not taken into the model. A second transient with a larger plate step gave gains of 0.997 to 1.064 with the corners' order reversed, so the effect is not a fixed gain that one number per corner can carry. Transistor conversions at -0.852 V and -0.8274 V, the inputs the model finds most sensitive, are compared with the model at three corners instead, and the case stays open (``signoff/pending``: ``switch_transfer``).
-     - The ``agreement`` row at tt (at most 2 codes in ``make test``), and conversions at -0.852 V and -0.8274 V at ff_100C_1v90, ff_m20C_1v90 and ss_100C_1v70 outside CI, whose transistor codes lie within 3 codes of the model and within 2 codes of ideal (README).
+     - Taken into the model since DR32: Cr2 is solved from node 1's loss in two opposite plate steps under Gear integration. The earlier scatter came from trapezoidal ringing on the plates after they moved.
+     - The ``model`` bench's sharing check (DR32) and ``make sensitive`` (DR34).
    * - DR25
      - The noise row is held at ss, 100 C with the high MIM corner. With the low MIM corner at 100 C the model estimates more: 151 µV at ff_100C_1v90, and about 154 µV with the capacitances of ff_100C_1v90 and the comparator noise of ss_100C_1v70.
      - medium
-     - None within the frame, because a larger Cr, which would lower the Cr noise, breaks the INL (DR23's sweep). The figures are recorded in the README, in ``doc/loop_sizing.md`` and in ``signoff/pending`` (``noise_other_corners``).
-     - ``model/run.py noise`` on the parameters extracted at each corner.
+     - The project row ``noise_corners`` holds the noise at all five corners since DR33, from the sampled runs of the INL row.
+     - ``noise_corners``: 141.3 µV at ff_100C_1v90 with the resized loop.
    * - DR26
      - The extracted trim step is 1.09 to 1.34 mV, so the upward reach is 7.7 to 9.4 mV against the plan's 10.5 mV. A sample with +9.4 mV of offset at ss, 100 C would keep 1.09 mV after the best code.
      - low
@@ -147,3 +147,84 @@ Before any design work the plan went to reviewers who had no part in it and who 
      - low
      - Corrected to 177.
      - ``sampling`` row ``sampling_settle`` at all five corners.
+   * - DR28
+     - The comparator's ``.noise`` was integrated from 10 kHz, on the view that slower noise is offset, though it changes from frame to frame and no trim removes it. The chain's opening at the handoff drew no kT/C in the model.
+     - high
+     - The comparator is integrated from 1 Hz, and its spectrum's autocorrelation at the strobe instants is split into a part held for the frame, three first-order parts with corners at 10 kHz, 100 kHz and 1 MHz, and a part drawn at each decision, whose powers add up to the whole. JN's opening is drawn as kT/C between node 1 and node 3 with Cr3, sized from ``.noise`` of the two groups' charges.
+     - The ``model`` bench's noise run prints the split. At ss_100C_1v70 the comparator is 65.2 µV at node 3 from 1 Hz (62.2 µV from 10 kHz), 15.9 µV of it held for the frame, and JN's opening is 55.1 µV across the switch, 0.885 of kT/C, a part of 11.4 µV at the input (``signoff sim signoff/eurza.toml model --samples 2``, five corners, after ``make rom``).
+   * - DR29
+     - 200 conversions at two inputs estimated the noise within about ±7 µV against 11 µV of margin, and the parts printed apart contradicted the total.
+     - high
+     - 16 inputs across one coarse step, 2,000 conversions each in the noise row's run and 1,000 in each sampled run, fixed seeds. The parts are each the total less the run without that source, on paired draws (DR41). What no source holds alone is the code's own quantization error, which any noise spreads from one conversion to the next; it is printed as the shared part beside the noiseless quantization spread.
+     - The ``model`` bench's noise run: 130.9 µV at ss_100C_1v70 with a 95 % upper bound of 131.8 µV, each input's rms printed beside it.
+   * - DR30
+     - The INL ramp's point i lay on 14-bit code 2i+1, so half of the codes were never converted.
+     - high
+     - 16,384 points, one per code, each at a seeded random place within its code.
+     - The ``model`` bench's INL run at every corner: 0.81 to 0.87 LSB with both samples (``inl`` row).
+   * - DR31
+     - Node 3's capacitance was extracted with STROBE low, so stage 1's Miller capacitance loaded it, while P2 closes with the latch decided and stages 1 and 2 equalized.
+     - medium
+     - Node 3 is measured in a transient in which the latch decides after a 20 mV push and its equalizer closes, from the charge of centred 10 mV steps on its holding sources. The bench fails if VALID, D or DB leave their rails during the steps. The other nodes are held by their own sources, so the comparator's state does not reach them.
+     - The ``model`` bench's extraction: node 3 carries 208 to 224 fF a side besides C3 over the corners, about 55 fF less than before, and the ROM was refitted (``make rom``).
+   * - DR32
+     - Through the real P1 switch node 1 gave up 1.6 to 4.6 % more charge than Cr2's AC capacitance predicts. The comparison only printed, and the ROM fit spread Cr2 and Cr3 together.
+     - high
+     - The cause is P1's channel charge, which grows with the node voltage (about 3.4 fF a volt at tt) and of which about a third lands on Cr2 when P1 opens. The earlier readings scattered because trapezoidal integration rang on the plates. The model takes Cr2 as node 1 sees it through P1, solved from two opposite plate steps under Gear integration, which drops any fixed injection. The bench fails when a change of any sharing step between two runs (full less reverse, full less 0.6 times) departs from the charge equations by more than 0.5 % of its two steps. The ROM fit spreads Cr2, Cr3 and C3 apart.
+     - The ``model`` bench's sharing check at every corner: Cr2 through P1 is 1.6 to 2.1 % over its AC capacitance, and the worst error is 0.29 % of the steps (C3F at ff_m20C_1v90). ``make sensitive`` (DR34).
+   * - DR33
+     - 138.9 µV at ss_100C_1v70 and 151 µV at ff_100C_1v90, which no row saw.
+     - high
+     - Node 2 is kept out of the SAR (DR43), and a sweep of 14 candidates with every source at every corner chose C2 of 40 units, C3 of 36 with 7 on node 2, and Cr3 of two units (181 units a side). The project row ``noise_corners`` holds the noise at every corner. The aim of 120 µV and 0.8 LSB is not reached: at ff_100C_1v90 even removing the comparator would not free enough variance, and halving its part costs about 300 µW (``signoff/pending``: ``noise_margin``, ``inl_margin``).
+     - ``noise`` (130.9 µV at ss_100C_1v70) and ``noise_corners`` (115.2 to 141.3 µV over the five corners and both samples), ``inl`` (0.81 to 0.87 LSB), ``doc/loop_sizing.md``.
+   * - DR34
+     - The agreement row allows 8 codes and its five inputs barely see the P1 transfer.
+     - medium
+     - ``make sensitive`` finds the two inputs whose model code moves most when Cr2 through P1 changes by 2 %, summed over the five corners, converts them on transistors at every corner and compares each with the model of the same netlist and corner.
+     - SENSITIVE_RESULT
+   * - DR35
+     - The INL row rests on two mismatch draws.
+     - medium
+     - ``make inl-yield`` draws C1's units in the model from the kit's MIM mismatch coefficient (0.0743 % a unit) on the capacitances extracted at tt_27C_1v80 and at the corner with the worst INL, 100 fixed-seed draws each, after checking the sigma against two extracted mismatch samples.
+     - YIELD_RESULT
+   * - DR36
+     - A tester trims once at room temperature, while the trim step moves from 1.09 to 1.34 mV over the corners.
+     - medium
+     - In each sample of the ``trim`` bench a short search at 27 C and 1.8 V picks the tester's code, and that code's offset is read at the corner's own temperature and supply in the same ngspice session. The project row ``trim_held`` holds it at 1 mV.
+     - ``trim_held`` at all five corners, 30 samples each: 0.719 mV at worst (ff_100C_1v90, sample 14), with the bisection good to ±0.0625 mV. No sample of 150 exceeds 1 mV, so the share of parts over 1 mV is at most 2.0 % at 95 % confidence.
+   * - DR37
+     - Budgets for the capacitor network's layout: about ±1 fF on the Cr nodes, at most 0.2 fF from node 1 to other segments' plate nets, at most 0.05 fF from plate nets to nodes 2 and 3.
+     - high
+     - Not built yet. The capacitor network is drawn next, with these budgets, and the ROM is refitted on its extracted array (``signoff/pending``: ``capacitor_network_layout``).
+     - None yet.
+   * - DR38
+     - CI would have taken about 189 CPU-minutes with the new runs.
+     - high
+     - The conversions keep ngspice's default truncation tolerance (``set xtrtol=7``), which XSPICE had cut to 1 for the whole circuit; a conversion at tt fell from 121 s to 53 s of CPU. The trim search bisects only codes 0, 8 and 15, the best code and the tester's code with their neighbours. The flow reuses global routing's pin access and pads the cells, 209 s of CPU against 365 s.
+     - User and wall time of the clean-clone ``.ci/run``, in the README.
+   * - DR39
+     - Growing the loop raises node 3's and the reset's noise by C_total/C_sample.
+     - high
+     - The sweep prints C_total/C_sample and each source's part at every corner. The drawn loop lowers C_total/C_sample from 1.96 to 1.93.
+     - ``doc/loop_sizing.md``.
+   * - DR40
+     - The worst of several noise estimates reads high and could fail a met row by chance.
+     - high
+     - ``noise_uv`` is the rms pooled over all conversions about each input's own mean.
+     - The ``model`` bench's noise run, which prints each input's rms beside the pooled figure.
+   * - DR41
+     - Leave-one-out parts on unpaired draws.
+     - medium
+     - Every source is drawn at every event whatever its size and scaled by it, so two runs differ in one source alone.
+     - ``tests/unit/test_model_noise.py``: a source of zero size gives identical codes and a part of exactly zero; a known source returns its own size within 5 %.
+   * - DR42
+     - A ramp at random places within each code, judged against the continuous input, carries the output's own rounding.
+     - medium
+     - Each code is judged against the ideal 14-bit quantizer's code for the same input before the best-fit line.
+     - ``tests/unit/test_model_ramp.py`` (an ideal quantizer reads 0 LSB; two ramp seeds agree within 0.02 LSB on the model) and the INL run.
+   * - DR43
+     - The joined SAR left its residue on nodes 2 and 3, so about 38 fine cycles passed before node 3 crossed and only about 90 resolved the input.
+     - medium
+     - The chain joins node 3 to node 1 alone and node 2 has its own reset switch on RST, while P1 stays open outside the loop cycles, so node 2 starts the fine cycles at rest. A handoff that moves nodes 2 and 3 fully to the loop's steady state needs charge moved onto node 1, which passive switches cannot do.
+     - ``convert`` at +0.1234 V and tt: node 2 holds 6.0 mV after the handoff (24.5 mV with P1 closed during the SAR). ``doc/loop_sizing.md`` gives the trial on the model.
+

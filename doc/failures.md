@@ -40,6 +40,8 @@ Each entry is a failure met while building Eurza, with its cause and the fix tha
 
 **Chain too slow for its settling phase.** With 16 µA stages the poles sat near 12 MHz, and stage 3 reached only 89 to 94 % of its final value by the strobe. Stage 1 runs at 56 µA with short loads and a larger band-limiting capacitor, stage 2 at 24 µA into a 16 µm² stage-3 pair. Every stage's pole is now above 23 MHz at ss, 100 C, stage 3 reaches 99 % by the strobe at the worst corner, and the comparator's noise from `.noise` fell at every corner (64 µV at tt, 73 µV at ss, 100 C).
 
+**Trim search held at the corner's temperature.** `option temp=27` in the search's control loop was ignored, because the deck's own `.temp` line wins at each analysis, so the tester's 27 C search first ran at -20 C. `set temp=` does override it. An operating point at -20, 27 and 100 C and then -20 C again showed that the devices follow the change and that the sample keeps its mismatch.
+
 ## Front end
 
 **Width parameters ignored.** With `top_is_subckt`, xschem writes no parameters on the `.subckt` line, so `W=WN` failed. Each schematic now carries its default `.param` lines, which an instance's values override.
@@ -51,7 +53,6 @@ Each entry is a failure met while building Eurza, with its cause and the fix tha
 **Break-before-make between the reference switches.** With the weak drivers at L = 0.6 µm the P-plate margin was 0.145 ns at ff. L = 1.0 µm raised it to 0.36 ns.
 
 **EN closed after the controller's edge.** EN is fully off only 0.43 to 0.67 ns after CLK crosses 50 %, so a LO/HI change right at the edge could be latched. The controller's outputs reach the analog side 1 ns after its clock edge, which stands for its clock-to-output delay and wiring.
-
 
 **The enable timeout spread too far with a MIM capacitor.** Poly resistance and MIM capacitance both go high at ss and low at ff, so the first RC timer fired between 22.4 ns (ff, -20 C) and 38.9 ns (ss, -20 C), and the 48-unit plate settled up to 3.5 ns after the rising edge at ss. A strong-NMOS detector did not compensate, because its weak PMOS load loses more current at ss and it tripped lower there. An NMOS gate capacitor, which does not follow the capacitor corner, brought the range to 23.9 to 32.5 ns.
 
@@ -66,6 +67,10 @@ Each entry is a failure met while building Eurza, with its cause and the fix tha
 **Plain count missed the window position.** The first transistor conversions at tt put every input in the right window, but a plain count of ones (FINE = 12 per one) was off by up to 119 codes (0.73 % of full scale at 0.4503 V). The error followed the last SAR trial's distance from the input, at about a third of it. The joined SAR leaves about 45 % of the residue charge on nodes 2 and 3, and node 2, which Cr2 fills at 1/64 a cycle, returns only part of it within 128 cycles. The decimator now weights the count by 3/4 (9 LSBs a one) and adds a quarter step (128 LSBs) for each step that the last trial lies above k-1. Worked on the five typical results, the largest error falls from 119 to 38 codes. The fitted ROM replaces this estimate once the model exists.
 
 **Conversion too slow for CI.** Two frames took 9 min 13 s of CPU at tt. The bench now measures the first frame after reset and lets the step grow to 40 ns between edges, which gave 2 min 36 s with the schematic comparator and the same code. The extracted comparator, with its faster preamplifier and slower latch start, brought it back to 3 min 50 s at tt and 3 min 56 s at ss, -20 C, the slowest corner. Three further settings were tried at tt. Gear integration took 30 % longer. A doubled trtol and an itl4 of 40 changed neither the time points nor the time. Device bypass cut the CPU time by a quarter, but moved the code by one or two decisions at two of four corners and the reference energy by 5 %, so it was not taken. The conversion stays over the 3-minute target and stands in `signoff/pending`.
+
+**Conversion slowed by XSPICE's truncation tolerance.** ngspice lowers trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE device, so d_cosim and its bridges made every transistor of the converter integrate under a seven times tighter error bound. That gave 263 time points in each fine cycle, 28 % of them rejected, and explains why a doubled trtol changed nothing. `set xtrtol=7` in the conversion decks restores the default and cuts a conversion at tt from 121 s to 53 s of CPU on the machine that measured both. The five typical codes and every decision at 0.05 V stayed the same. A conversion whose node 3 passes within a few tens of µV of the threshold can still take another, equivalent decision path: with the resized loop, 0.05 V at ff_m20C_1v90 reads 8637 with the default tolerance and 8646 with trtol 1, against 8645 from the model.
+
+**Node 2 still joined through the Cr switches.** Moving the chain switch to join node 3 to node 1 alone, with node 2 on its own reset, left 24.5 mV of SAR residue on node 2 at +0.1234 V, the same as before. Outside the loop cycles the phase generator held P1 and P2 both closed, so Cr2 and Cr3 joined node 2 to nodes 1 and 3 through their switches. P1 now follows LOOP and PHASE1 alone, and node 2 holds 6.0 mV, coupled through C3F.
 
 ## Comparator layout
 
@@ -91,8 +96,22 @@ Each entry is a failure met while building Eurza, with its cause and the fix tha
 
 **Mismatch part larger than the whole INL.** The model first printed the mismatch part as the peak difference between the mismatched and the nominal ramp, which came out at 0.77 to 1.55 LSB, more than the INL itself. Mismatch moves each coarse level and so slides the fine quantization pattern along the ramp, and two shifted patterns differ by up to their own peak from code to code. The difference is now averaged over 64 ramp points (14 mV, a quarter of a coarse step) before its peak is taken, which keeps the level errors (0.12 to 0.18 LSB) and drops the code-to-code shift.
 
+**Switch transfer as a fixed gain.** A transient through the real P1 switch showed node 1 giving up 1.6 to 4.6 % more charge than Cr2's AC capacitance at most corners, and the model was given a gain for it, read from one plate step. One ROM then fitted the five corners with 3.4 codes of rms residual against 1.3, and the INL reached 2.9 LSB at ff, -20 C. The gain read from one step also carried the injection that mismatch leaves on one side, so two samples of one corner gave 0.983 and 1.039. Read from the difference of two step sizes, which removes that part, the gains came out at 0.997 to 1.064 with the corners' order reversed, so the effect is not a gain that one number per corner can carry. The model kept the AC capacitances until the cause was found, as the next entry describes (design review DR24, DR32).
+
+**Switch transfer explained.** While P1 is closed its channel holds charge that grows with the node voltage, about 3.4 fF a volt at tt, and when P1 opens about a third of it lands on Cr2. Node 1 therefore gives up 1.6 to 2.1 % more charge a volt than Cr2's AC capacitance. The earlier readings scattered in size and order because the sharing transient used trapezoidal integration, which rang on the plates after they moved: node 1 still swung by about 40 µV, more than 1 % of Cr2's share, when P1 closed. The sharing decks use Gear integration, three step sizes agree within 0.03 %, and the model takes Cr2 from node 1's loss between two opposite steps, which cancels the fixed injection that mismatch leaves on one side.
+
+**Sharing check judged against its own difference.** The check first judged the change of a step between the full and the 0.6 times run against that change itself. At ff_100C_1v90 a 5 µV difference on Cr2's share, 0.2 % of the step, then read as 0.51 % and failed. A change between two runs is now judged against the sum of its two steps, which bounds it when each step is held within 0.5 % of its own size.
+
+**Node 3 extracted in the wrong comparator state.** Node 3's capacitance was extracted with STROBE low, so stage 1's Miller capacitance loaded it, while P2 only closes after VALID with stages 1 and 2 equalized. Taken with the latch decided, node 3 carries about 55 fF a side less, and Cr3/C3 rose from 0.0395 to 0.0405 with the previous loop.
+
+**Latch undecided in the extraction's operating point.** Node 3's capacitance in the decided state was first taken from an operating point with STROBE high, steered by `.nodeset`. When Newton failed, ngspice's gmin stepping ignored the nodesets and could land on the latch's metastable point (VALID low, latch outputs near 1.09 V), which stopped the bench at ff_100C_1v90. The extraction now lets the latch decide in a transient after a 20 mV push on node 3, takes the capacitance from the charge of centred 10 mV steps on the holding sources, and checks VALID, D and DB over every step.
+
+**Chain kT/C read 3.3 times too high.** The first probe of the chain's opening took node 1's voltage and read 3.28 times kT/C between the groups. Node 1 carries the selector switches' noise through C1, and the selectors keep driving the plates after the chain opens, so that noise is never frozen into node 1's charge. The probes take each group's charge against its plates, as the reset probe does, and read 0.87 to 0.90 of kT/C.
+
+**Parts missing a fifth of the total.** Even on paired draws, the leave-one-out parts held only 75 to 83 % of the total's variance. Any noise turns the converter's own quantization error into a spread between conversions, and no single source owns that spread. The bench prints it as the shared part beside the noiseless quantization spread.
+
 ## Controller flow
 
 **Larger floorplans routed slower.** With the weighted decimator the controller has about 1,650 cells. At 35 % utilization the stock flow took 12 min of CPU, most of it in detailed routing. A floorplan at 25 % utilization took 21 min, with the same number of routing iterations over longer nets.
 
-**Switch transfer as a fixed gain.** A transient through the real P1 switch showed node 1 giving up 1.6 to 4.6 % more charge than Cr2's AC capacitance at most corners, and the model was given a gain for it, read from one plate step. One ROM then fitted the five corners with 3.4 codes of rms residual against 1.3, and the INL reached 2.9 LSB at ff, -20 C. The gain read from one step also carried the injection that mismatch leaves on one side, so two samples of one corner gave 0.983 and 1.039. Read from the difference of two step sizes, which removes that part, the gains came out at 0.997 to 1.064 with the corners' order reversed, so the effect is not a gain that one number per corner can carry. The model keeps the AC capacitances, and transistor conversions at the inputs where the model is most sensitive to Cr2 check it instead (design review DR24, `signoff/pending`: `switch_transfer`).
+**Pin access done twice and a crowded first routing pass.** The stock detailed route repeated global routing's pin access, about a minute of CPU on one thread, and abutted cells left 1,107 violations in the first pass, 607 of them first-metal shorts. Detailed routing now reuses the pin access, and the cells are padded by two sites in global placement and one in detailed placement. The flow takes 209 s of CPU instead of 365 s, with the same slack and no violation.

@@ -1,96 +1,174 @@
 # Loop sizing and the decimator ROM
 
-The passive loop of Eurza is sized on the real-number model (`model/eurza_model.sv`), which solves the charge equations of both sides of the network every phase and runs the controller RTL with the ROM in `rtl/eurza_weights.sv`. C1 stays at 102 units a side because it is the coarse DAC. C2, C3, the share of C3 whose bottom plate sits on node 2 (C3F) and the two Cr capacitors share the rest of the 184 units a side, all from the same 80 fF cell.
-
-Every figure on this page comes from the model with design-estimate parameters written by `model/design_params.py`, not from extracted or transistor-level parameters. Those estimates take the kit's MIM capacitance at each corner (80.9 fF a unit typical, 93.7 fF high, 68.5 fF low), 1.6 fF of bottom plate to substrate a unit, 0.21 pF of comparator input on node 3, the switch and wire loads of `netlist/eurza.spice`, kT/C of each switching event, and 73 µV of comparator noise at node 3. The ss corners use the high MIM corner and the ff corners the low one.
+The passive loop of Eurza is sized on the real-number model (`model/eurza_model.sv`), which solves the charge equations of both sides of the network in every phase and runs the controller RTL with the ROM in `rtl/eurza_weights.sv`. C1 stays at 102 units a side, because it is the coarse DAC and a larger C1 would break the input's settling through 10 kΩ in 8 cycles. C2, C3, the units of C3 whose bottom plate sits on node 2 (C3F) and the two Cr capacitors are all drawn from the same 80 fF cell.
 
 ## Loop sizes
 
 | capacitor | units a side | note |
 |---|---|---|
 | C1 | 102 | segments of 3, 6, 12, 24, 48, 3, 3 and 3 units |
-| C2 | 56 | was 64 |
-| C3 | 24 | was 16; 5 units have their bottom plate on node 2 (was 8) and 19 on ground |
+| C2 | 40 | was 56 |
+| C3 | 36 | was 24; 7 units have their bottom plate on node 2 (was 5) and 29 on ground |
 | Cr2 | 1 | |
-| Cr3 | 1 | |
+| Cr3 | 2 | was 1 |
 
-The sizes are drawn in `cells/capacitor_network.sch`, each unit as its own instance.
+That is 181 units a side, against 184 before. The sizes are drawn in `cells/capacitor_network.sch`, each unit as its own instance, and `model/design_params.py` holds the same table for the design estimates.
+
+## The SAR leaves node 2 at rest
+
+During the SAR the chain joins node 3 to node 1 alone, and node 2 keeps the level that its own reset switch gave it. P1 stays open outside the loop cycles, so neither Cr switch joins node 2 to the others either. After the handoff the residue of the SAR therefore sits on nodes 1 and 3 only, and node 2 starts at the loop's steady state. With nodes 1 to 3 joined, the previous loop left 23.8 mV of residue on nodes 2 and 3 at +0.1234 V (tt, 1.7 V), and the first 38 fine decisions were all 0 while nodes 2 and 3 drained through Cr2 and Cr3 (design review DR43). In transistor conversions of +0.1234 V at tt with the new sizes, `signoff sim signoff/eurza.toml convert --corner tt_27C_1v80 --at vin=0.1234` (extracted comparator, schematic front end), node 2 kept 24.5 mV while P1 still joined it during the SAR, and 6.0 mV (coupled through C3F) once P1 stayed open, with node 3 at 29.6 mV.
+
+This change was tried on the model before it was built, with the model as it then stood (network reset, Cr openings and a comparator drawn per decision, design estimates of the 56/24/5/1/1 loop). The trial used a scratch copy of the model with the SAR's joined groups changed, and refitted a ROM for each case.
+
+| handoff | fine INL, worst over corners and box (LSB) | fine rms (LSB) | noise at ss_100C_1v70 | noise at ff_100C_1v90 |
+|---|---|---|---|---|
+| nodes 1 to 3 joined (as built before) | 0.768 | 0.203 | 147.4 µV | 160.8 µV |
+| nodes 1 and 3 joined, node 2 reset on its own (built) | 0.524 | 0.222 | 138.4 µV | 155.4 µV |
+| the charge of nodes 2 and 3 moved onto node 1 at the handoff | 0.509 | 0.137 | 128.7 µV | 141.3 µV |
+
+The last row is a bound and cannot be built. It needs charge to move from nodes 2 and 3 to node 1, which closing passive switches cannot do, since sharing only equalizes voltages. Resetting nodes 2 and 3 at the handoff instead would throw their share of the residue away, and the decimator would then have to multiply the fine result by C_total/C_1 (about 2), doubling its quantization error and noise. Node 2's own reset adds a kT/C draw on node 2, which the model counts (`noise_reset2_v`).
 
 ## Sweep
 
-You can repeat the sweep with `make model-sweep` (`model/sweep.py`). For each candidate it fits a ROM on 27 training points (three MIM corners by a 3 x 3 grid of ±4 % on Cr and C3, each with its own C1 mismatch seed, 800 noisy conversions each) and then measures:
+You can repeat the sweep with `make model-sweep` (`model/sweep.py`). Every figure of the sweep comes from the model with design-estimate parameters written by `model/design_params.py`, not from extracted or transistor-level parameters. Those estimates take the kit's MIM capacitance at each corner (80.9 fF a unit typical, 93.7 fF high, 68.5 fF low), 1.6 fF of bottom plate to substrate a unit, 0.21 pF of comparator input on node 3, the switch and wire loads of `netlist/eurza.spice`, kT/C of each switching event, and 73 µV of comparator noise at node 3 split over the frame, three bands and each decision as the extracted spectrum splits it. The ss corners use the high MIM corner and the ff corners the low one.
 
-- the fine INL, that is the peak error of a noiseless 8192-point ramp with no mismatch against its best-fit line, at the five corner estimates and at the four corners of the ±4 % box on Cr and C3 at typical (the worst is given with where it occurred);
-- the rms of that error at its worst estimate, which is a steadier figure of merit than the peak because the peak comes from a few codes;
-- the INL of the same ramp with C1 mismatch seeds 1 and 2 at typical, and the peak of its difference from the nominal ramp;
-- the noise at ss, 100 C, from 200 conversions at each of 0.05 V and -0.3141 V.
+For each candidate the sweep fits a ROM on 81 training points (three MIM corners by a 3 x 3 x 3 grid of ±4 % on Cr2, Cr3 and C3, each with its own C1 mismatch seed, 800 noisy conversions each) and then measures:
 
-INL is in LSBs at 12 bits (0.439 mV). The peak of a difference between two ramps is larger than the INL of either because C1 mismatch moves the fine quantization error from code to code, and the two error curves then no longer line up. It is not the mismatch of the coarse levels alone, which is below 0.1 LSB for seeds 1 to 5.
+- the fine INL, the peak error of a noiseless ramp over every 14-bit code without mismatch, each code judged against the ideal quantizer before the best-fit line, at the five corner estimates and at the four corners of the ±4 % box on Cr and C3 at typical (the worst is given with where it occurred);
+- the rms of that error at its worst estimate, which is a steadier figure of merit than the peak, because the peak comes from a few codes and moves in steps of one code (0.25 LSB);
+- the INL of the same ramp with C1 mismatch seeds 1 and 2 at typical;
+- the noise at all five corners, pooled over 8,000 conversions at 16 inputs across one coarse step, with each source's part (the total less the run without it, on the same draws) and C_total/C_sample.
 
-| # | C2 | C3 | C3F | Cr2 | Cr3 | fine INL, worst | fine rms | INL, seeds 1 and 2 | difference, seeds 1 and 2 | noise (µV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 64 | 16 | 8 | 1 | 1 | 1.015 (Cr -4 %, C3 +4 %) | 0.282 | 1.034, 1.055 | 0.780, 0.808 | 149.9 |
-| 1 | 64 | 16 | 4 | 1 | 1 | 0.775 (Cr -4 %, C3 -4 %) | 0.223 | 0.726, 0.741 | 0.771, 0.813 | 143.4 |
-| 2 | 64 | 16 | 12 | 1 | 1 | 1.529 (Cr -4 %, C3 +4 %) | 0.362 | 1.547, 1.570 | 2.218, 2.179 | 175.3 |
-| 3 | 72 | 8 | 4 | 1 | 1 | 1.019 (Cr -4 %, C3 -4 %) | 0.284 | 0.794, 0.818 | 1.035, 0.988 | 155.8 |
-| 4 | 56 | 24 | 12 | 1 | 1 | 1.511 (ss_100C_1v70) | 0.323 | 1.045, 1.052 | 0.722, 0.721 | 171.5 |
-| 5 | 62 | 16 | 8 | 2 | 1 | 1.767 (Cr +4 %, C3 -4 %) | 0.401 | 1.779, 1.761 | 2.028, 2.012 | 142.3 |
-| 6 | 62 | 16 | 8 | 1 | 2 | 1.017 (Cr +4 %, C3 +4 %) | 0.291 | 1.038, 1.041 | 1.527, 1.548 | 151.0 |
-| 7 | 60 | 16 | 8 | 2 | 2 | 1.775 (Cr +4 %, C3 +4 %) | 0.433 | 1.548, 1.549 | 1.280, 1.269 | 130.6 |
-| 8 | 64 | 16 | 2 | 1 | 1 | 1.020 (Cr -4 %, C3 -4 %) | 0.308 | 0.790, 0.834 | 0.982, 1.074 | 182.9 |
-| 9 | 64 | 16 | 0 | 1 | 1 | 1.766 (ff_100C_1v90) | 0.488 | 1.285, 1.706 | 1.528, 1.710 | 249.4 |
-| 10 | 56 | 24 | 4 | 1 | 1 | 0.762 (Cr -4 %, C3 +4 %) | 0.202 | 0.767, 0.718 | 0.535, 0.564 | 144.1 |
-| 11 | 48 | 32 | 4 | 1 | 1 | 1.021 (Cr -4 %, C3 +4 %) | 0.231 | 0.541, 0.568 | 0.730, 0.722 | 145.4 |
-| 12 | 72 | 8 | 2 | 1 | 1 | 1.277 (Cr +4 %, C3 -4 %) | 0.333 | 0.963, 1.030 | 0.975, 1.064 | 179.3 |
-| 13 | 63 | 16 | 4 | 1 | 2 | 1.015 (Cr +4 %, C3 -4 %) | 0.335 | 0.792, 0.826 | 0.966, 0.961 | 169.0 |
-| 14 | 56 | 24 | 6 | 1 | 1 | 1.018 (Cr -4 %, C3 +4 %) | 0.203 | 0.548, 0.548 | 0.771, 0.809 | 137.1 |
-| 15 | 48 | 32 | 8 | 1 | 1 | 1.024 (Cr +4 %, C3 -4 %) | 0.262 | 0.781, 0.804 | 1.034, 1.058 | 143.0 |
-| 16 | 60 | 20 | 5 | 1 | 1 | 0.761 (Cr +4 %, C3 +4 %) | 0.206 | 0.719, 0.732 | 0.784, 0.819 | 148.3 |
-| 17 | 52 | 28 | 6 | 1 | 1 | 0.762 (Cr +4 %, C3 -4 %) | 0.216 | 0.775, 0.722 | 0.784, 0.812 | 141.2 |
-| 18 | 56 | 24 | 5 | 1 | 1 | 0.768 (Cr -4 %, C3 +4 %) | 0.203 | 0.542, 0.551 | 0.781, 0.814 | 145.2 |
-| 19 | 52 | 28 | 4 | 1 | 1 | 1.016 (Cr -4 %, C3 +4 %) | 0.217 | 0.527, 0.725 | 0.728, 0.813 | 139.0 |
-| 20 | 60 | 20 | 4 | 1 | 1 | 0.770 (Cr -4 %, C3 -4 %) | 0.206 | 0.529, 0.580 | 0.776, 0.760 | 137.3 |
-| 21 | 56 | 24 | 8 | 1 | 1 | 1.016 (Cr -4 %, C3 +4 %) | 0.246 | 0.781, 0.772 | 0.784, 0.736 | 152.6 |
+INL is in LSBs at 12 bits (0.439 mV) and noise in µV rms at the input.
 
-Candidate 0 is the first-cut network. Its worst fine INL reaches 1.0 LSB at one corner of the ±4 % box, and with mismatch the ramp exceeds 1 LSB at typical, so it fails the INL row on the model.
+| # | C2 | C3 | C3F | Cr2 | Cr3 | units a side | C_total/C_sample | fine INL, worst | fine rms | INL, seeds 1 and 2 | noise, ss_100C_1v70 | noise, worst corner |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 56 | 24 | 5 | 1 | 1 | 184 | 1.96 | 0.773 (Cr -4 %, C3 -4 %) | 0.228 | 0.553, 0.554 | 155.7 | 172.3 (ff_100C_1v90) |
+| 1 | 48 | 24 | 5 | 1 | 1 | 176 | 1.87 | 0.765 (Cr +4 %, C3 -4 %) | 0.232 | 0.720, 0.737 | 149.1 | 163.2 (ff_100C_1v90) |
+| 2 | 40 | 24 | 5 | 1 | 1 | 168 | 1.79 | 1.014 (Cr +4 %, C3 -4 %) | 0.236 | 0.785, 0.749 | 142.4 | 154.0 (ff_100C_1v90) |
+| 3 | 48 | 20 | 4 | 1 | 1 | 172 | 1.83 | 1.011 (Cr +4 %, C3 +4 %) | 0.219 | 0.548, 0.558 | 147.9 | 161.4 (ff_100C_1v90) |
+| 4 | 56 | 36 | 7 | 1 | 2 | 197 | 2.09 | 1.016 (Cr -4 %, C3 +4 %) | 0.231 | 0.798, 0.812 | 146.8 | 156.4 (ff_100C_1v90) |
+| 5 | 48 | 36 | 7 | 1 | 2 | 189 | 2.01 | 1.023 (Cr -4 %, C3 +4 %) | 0.236 | 0.802, 0.804 | 139.8 | 150.2 (ff_100C_1v90) |
+| 6 | 40 | 36 | 7 | 1 | 2 | 181 | 1.93 | 1.017 (Cr +4 %, C3 -4 %) | 0.252 | 0.795, 0.819 | 134.0 | 145.7 (ff_100C_1v90) |
+| 7 | 40 | 36 | 5 | 1 | 2 | 181 | 1.93 | 1.518 (Cr -4 %, C3 +4 %) | 0.270 | 0.786, 0.718 | 142.7 | 154.9 (ff_100C_1v90) |
+| 8 | 40 | 36 | 9 | 1 | 2 | 181 | 1.93 | 1.015 (Cr +4 %, C3 -4 %) | 0.253 | 0.964, 0.971 | 134.7 | 144.6 (ff_100C_1v90) |
+| 9 | 32 | 36 | 7 | 1 | 2 | 173 | 1.84 | 1.019 (Cr +4 %, C3 -4 %) | 0.267 | 0.982, 0.992 | 129.3 | 140.1 (ff_100C_1v90) |
+| 10 | 40 | 48 | 10 | 1 | 2 | 193 | 2.05 | 1.019 (Cr +4 %, C3 -4 %) | 0.262 | 0.794, 0.813 | 140.3 | 148.3 (ff_100C_1v90) |
+| 11 | 56 | 48 | 10 | 1 | 2 | 209 | 2.22 | 1.255 (Cr -4 %, C3 +4 %) | 0.246 | 0.781, 0.761 | 150.5 | 161.5 (ff_100C_1v90) |
+| 12 | 40 | 54 | 11 | 1 | 3 | 200 | 2.12 | 1.012 (Cr -4 %, C3 +4 %) | 0.264 | 1.025, 1.059 | 138.6 | 148.2 (ff_100C_1v90) |
+| 13 | 112 | 48 | 10 | 2 | 2 | 266 | 2.81 | 1.015 (Cr -4 %, C3 -4 %) | 0.225 | 0.800, 0.797 | 160.6 | 173.2 (ff_100C_1v90) |
 
-Candidate 18 is drawn. A feedforward share near a fifth of C3 gives the lowest rms error (0.202 to 0.206 LSB for candidates 10, 14, 16, 18 and 20), and among those candidate 18 has the lowest combination of worst fine INL (0.768 LSB) and INL with mismatch (0.542 and 0.551 LSB). A larger Cr2 or Cr3 empties node 1 or node 2 faster and makes the error worse in every case tried. Removing the feedforward (candidate 9) or raising it to three quarters (candidates 2 and 4) is clearly worse. The noise figures of the plateau lie between 137 and 148 µV, which is within the scatter of a 200-conversion estimate.
+Candidate 0 is the previous loop with node 2 out of the SAR. Candidate 6 is drawn. It has the lowest noise of the candidates whose INL with mismatch stays near 0.8 LSB, and it uses fewer units than the previous loop. A smaller C2 lowers C_total/C_sample and with it the reset and comparator parts, and it drains node 2 faster through Cr2, but below 40 units (candidate 9) the INL with mismatch rises to 1 LSB. Doubling Cr3 with C3 grown to keep Cr3/C3 near 0.05 cuts the Cr3 part from about 95 to 60 µV at ss_100C_1v70. Growing C2 and C3 further (candidates 11 and 13) raises C_total/C_sample to 2.2 and 2.8, and the comparator part grows with it faster than the Cr parts fall. A feedforward share near a fifth of C3 stays best (candidates 6 to 8).
+
+### Parts of the noise at every corner
+
+Each part is the total less the run without that source, on paired draws, in µV rms at the input, signed where the difference of the two variances comes out negative. The shared part is what no single source holds: the code's own quantization error, which any noise turns into a spread from one conversion to the next. The chain part (JN's opening) is small and is not resolved at 8,000 conversions, so it scatters by about ±15 µV.
+
+| # | corner | C_total/C_sample | total | reset | chain | Cr2 | Cr3 | comparator | shared |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | tt_27C_1v80 | 1.96 | 153.0 | 46.4 | -21.7 | 47.7 | 95.4 | 78.0 | 65.3 |
+| 0 | ss_100C_1v70 | 1.95 | 155.7 | 45.4 | -11.3 | 46.0 | 97.6 | 74.8 | 71.3 |
+| 0 | ss_m20C_1v70 | 1.95 | 141.3 | 40.4 | -11.6 | 40.2 | 80.7 | 74.8 | 69.0 |
+| 0 | ff_100C_1v90 | 1.96 | 172.3 | 58.7 | 13.9 | 54.9 | 114.7 | 80.4 | 58.4 |
+| 0 | ff_m20C_1v90 | 1.96 | 152.6 | 47.6 | -16.1 | 48.3 | 94.2 | 78.6 | 62.4 |
+| 1 | tt_27C_1v80 | 1.87 | 146.9 | 47.8 | 15.3 | 48.9 | 88.5 | 79.0 | 51.0 |
+| 1 | ss_100C_1v70 | 1.87 | 149.1 | 47.8 | -2.7 | 45.6 | 90.2 | 76.6 | 62.2 |
+| 1 | ss_m20C_1v70 | 1.87 | 136.2 | 42.9 | 12.6 | 42.6 | 75.7 | 81.0 | 49.5 |
+| 1 | ff_100C_1v90 | 1.88 | 163.2 | 56.1 | 13.2 | 58.3 | 105.1 | 77.4 | 53.7 |
+| 1 | ff_m20C_1v90 | 1.88 | 145.6 | 43.6 | 8.7 | 49.9 | 86.4 | 76.3 | 58.7 |
+| 2 | tt_27C_1v80 | 1.79 | 139.2 | 47.5 | 13.3 | 49.6 | 80.1 | 66.0 | 61.0 |
+| 2 | ss_100C_1v70 | 1.78 | 142.4 | 46.7 | 6.6 | 49.5 | 82.5 | 64.1 | 68.5 |
+| 2 | ss_m20C_1v70 | 1.78 | 129.6 | 40.5 | 12.7 | 41.3 | 68.7 | 62.4 | 68.3 |
+| 2 | ff_100C_1v90 | 1.80 | 154.0 | 54.3 | 7.7 | 50.9 | 94.2 | 67.2 | 68.7 |
+| 2 | ff_m20C_1v90 | 1.80 | 138.3 | 48.2 | 4.4 | 45.1 | 78.0 | 65.8 | 65.8 |
+| 3 | tt_27C_1v80 | 1.83 | 144.2 | 48.0 | 16.9 | 44.0 | 87.2 | 71.4 | 59.7 |
+| 3 | ss_100C_1v70 | 1.83 | 147.9 | 48.1 | 17.8 | 47.5 | 92.5 | 73.0 | 55.7 |
+| 3 | ss_m20C_1v70 | 1.83 | 133.1 | 37.3 | -9.0 | 40.8 | 75.7 | 71.9 | 62.0 |
+| 3 | ff_100C_1v90 | 1.84 | 161.4 | 54.2 | 8.2 | 52.2 | 104.5 | 68.4 | 68.6 |
+| 3 | ff_m20C_1v90 | 1.84 | 145.5 | 51.7 | 22.7 | 48.6 | 89.0 | 74.9 | 45.5 |
+| 4 | tt_27C_1v80 | 2.09 | 143.3 | 44.9 | -5.4 | 44.0 | 72.5 | 86.0 | 63.1 |
+| 4 | ss_100C_1v70 | 2.09 | 146.8 | 49.1 | -5.4 | 51.7 | 75.3 | 84.6 | 60.6 |
+| 4 | ss_m20C_1v70 | 2.09 | 135.8 | 40.1 | 14.0 | 41.5 | 64.0 | 85.6 | 59.0 |
+| 4 | ff_100C_1v90 | 2.10 | 156.4 | 57.1 | -11.4 | 51.5 | 85.0 | 84.6 | 65.5 |
+| 4 | ff_m20C_1v90 | 2.10 | 141.6 | 43.0 | -12.1 | 38.8 | 68.3 | 85.9 | 69.2 |
+| 5 | tt_27C_1v80 | 2.01 | 137.8 | 47.8 | 17.0 | 45.1 | 65.3 | 83.2 | 56.6 |
+| 5 | ss_100C_1v70 | 2.00 | 139.8 | 50.4 | 9.4 | 45.9 | 65.1 | 82.7 | 61.3 |
+| 5 | ss_m20C_1v70 | 2.00 | 128.8 | 39.6 | -9.6 | 39.5 | 54.0 | 81.9 | 62.7 |
+| 5 | ff_100C_1v90 | 2.02 | 150.2 | 56.5 | -15.5 | 52.0 | 75.8 | 77.8 | 71.4 |
+| 5 | ff_m20C_1v90 | 2.02 | 136.7 | 45.3 | 6.5 | 43.8 | 64.4 | 80.9 | 63.1 |
+| 6 | tt_27C_1v80 | 1.93 | 132.3 | 51.7 | 16.8 | 48.5 | 62.3 | 77.0 | 49.1 |
+| 6 | ss_100C_1v70 | 1.92 | 134.0 | 49.5 | 13.3 | 48.1 | 62.5 | 75.6 | 58.2 |
+| 6 | ss_m20C_1v70 | 1.92 | 123.8 | 39.2 | 12.5 | 40.7 | 54.7 | 75.1 | 57.8 |
+| 6 | ff_100C_1v90 | 1.93 | 145.7 | 58.5 | -3.9 | 57.4 | 71.9 | 78.4 | 56.7 |
+| 6 | ff_m20C_1v90 | 1.93 | 130.5 | 42.1 | 5.7 | 44.6 | 58.5 | 76.1 | 63.4 |
+| 7 | tt_27C_1v80 | 1.93 | 141.5 | 41.6 | -13.6 | 47.3 | 58.6 | 77.6 | 82.3 |
+| 7 | ss_100C_1v70 | 1.92 | 142.7 | 41.0 | 9.5 | 44.3 | 60.5 | 74.7 | 85.9 |
+| 7 | ss_m20C_1v70 | 1.92 | 133.8 | 39.4 | 5.2 | 39.1 | 51.8 | 78.0 | 77.7 |
+| 7 | ff_100C_1v90 | 1.93 | 154.9 | 55.1 | 13.5 | 52.7 | 75.1 | 78.8 | 78.4 |
+| 7 | ff_m20C_1v90 | 1.93 | 142.9 | 43.4 | 16.5 | 46.6 | 61.6 | 80.3 | 76.5 |
+| 8 | tt_27C_1v80 | 1.93 | 132.3 | 46.2 | 15.9 | 42.6 | 57.8 | 67.5 | 73.4 |
+| 8 | ss_100C_1v70 | 1.92 | 134.7 | 46.4 | 14.3 | 47.8 | 60.4 | 65.7 | 74.3 |
+| 8 | ss_m20C_1v70 | 1.92 | 123.5 | 33.2 | -7.6 | 34.7 | 48.7 | 65.1 | 80.1 |
+| 8 | ff_100C_1v90 | 1.93 | 144.6 | 51.3 | -18.2 | 53.0 | 67.3 | 71.9 | 78.1 |
+| 8 | ff_m20C_1v90 | 1.93 | 133.0 | 49.6 | 9.7 | 45.2 | 60.2 | 71.0 | 66.4 |
+| 9 | tt_27C_1v80 | 1.84 | 127.9 | 44.7 | -8.0 | 49.5 | 53.6 | 78.9 | 53.6 |
+| 9 | ss_100C_1v70 | 1.84 | 129.3 | 46.3 | -19.2 | 47.4 | 56.0 | 77.2 | 60.0 |
+| 9 | ss_m20C_1v70 | 1.84 | 119.1 | 34.5 | -6.6 | 37.0 | 46.4 | 77.7 | 59.1 |
+| 9 | ff_100C_1v90 | 1.85 | 140.1 | 56.7 | -6.3 | 57.1 | 63.3 | 76.7 | 57.4 |
+| 9 | ff_m20C_1v90 | 1.85 | 126.9 | 45.8 | -14.6 | 46.1 | 50.8 | 77.4 | 59.2 |
+| 10 | tt_27C_1v80 | 2.05 | 137.6 | 49.5 | 4.3 | 46.7 | 60.3 | 80.4 | 64.7 |
+| 10 | ss_100C_1v70 | 2.05 | 140.3 | 52.2 | -0.1 | 46.6 | 56.0 | 76.0 | 76.6 |
+| 10 | ss_m20C_1v70 | 2.05 | 130.3 | 43.7 | 14.2 | 42.9 | 48.7 | 75.4 | 70.5 |
+| 10 | ff_100C_1v90 | 2.06 | 148.3 | 58.4 | 3.5 | 51.0 | 68.4 | 83.4 | 66.0 |
+| 10 | ff_m20C_1v90 | 2.06 | 136.4 | 49.8 | 15.1 | 44.2 | 58.3 | 85.9 | 56.4 |
+| 11 | tt_27C_1v80 | 2.22 | 147.5 | 50.4 | -19.5 | 45.8 | 67.6 | 87.6 | 72.3 |
+| 11 | ss_100C_1v70 | 2.21 | 150.5 | 55.5 | -6.9 | 48.6 | 71.5 | 87.4 | 67.3 |
+| 11 | ss_m20C_1v70 | 2.21 | 139.5 | 45.5 | -3.4 | 39.2 | 58.9 | 87.3 | 69.0 |
+| 11 | ff_100C_1v90 | 2.23 | 161.5 | 60.6 | 12.9 | 54.9 | 84.4 | 89.7 | 63.8 |
+| 11 | ff_m20C_1v90 | 2.23 | 146.0 | 46.9 | -10.4 | 38.5 | 65.2 | 86.9 | 77.0 |
+| 12 | tt_27C_1v80 | 2.12 | 137.0 | 54.5 | -8.6 | 44.4 | 51.5 | 87.5 | 59.9 |
+| 12 | ss_100C_1v70 | 2.12 | 138.6 | 53.8 | 5.5 | 47.7 | 52.0 | 89.9 | 56.9 |
+| 12 | ss_m20C_1v70 | 2.12 | 128.2 | 42.3 | -15.7 | 35.4 | 41.4 | 89.0 | 63.3 |
+| 12 | ff_100C_1v90 | 2.13 | 148.2 | 60.1 | -7.8 | 56.3 | 62.0 | 87.1 | 61.6 |
+| 12 | ff_m20C_1v90 | 2.13 | 136.9 | 51.3 | 6.9 | 49.0 | 52.5 | 89.1 | 54.5 |
+| 13 | tt_27C_1v80 | 2.81 | 157.9 | 54.1 | -15.5 | 29.1 | 81.4 | 96.4 | 73.9 |
+| 13 | ss_100C_1v70 | 2.81 | 160.6 | 57.0 | -9.0 | 30.0 | 86.4 | 97.3 | 69.2 |
+| 13 | ss_m20C_1v70 | 2.81 | 148.2 | 45.2 | -7.7 | 29.1 | 69.1 | 96.9 | 70.5 |
+| 13 | ff_100C_1v90 | 2.82 | 173.2 | 68.3 | -15.8 | 40.7 | 99.9 | 99.4 | 63.9 |
+| 13 | ff_m20C_1v90 | 2.82 | 158.2 | 55.9 | -11.6 | 35.4 | 83.1 | 98.2 | 65.1 |
+
+## Best figures and the aim of 120 µV and 0.8 LSB
+
+On these design estimates the best buildable loop gives 134 µV at ss_100C_1v70 and 146 µV at ff_100C_1v90. On the parameters extracted from the circuit it gives 130.9 and 141.3 µV (below). At ff_100C_1v90 the parts are, in µV rms, reset 55.0, chain 7.9, Cr2 59.1, Cr3 69.8, comparator 71.2 and shared 58.8. To reach 120 µV the variance there must fall by 5,600 µV². Removing the comparator entirely would free only 5,100 µV². Halving both the comparator part and the Cr3 part would give about 112 µV, but each costs more than it gives:
+
+- The comparator's noise at node 3 is 68.7 µV at ff_100C_1v90, of which 60.2 µV is drawn at each decision (thermal noise in the preamplifier's bandwidth). Halving it needs about four times stage 1's transconductance at the same bandwidth, about 170 µA more stage-1 current, or 300 µW. That breaks the 400 µW power row.
+- Halving the Cr3 part needs Cr3 four times larger with C3 grown to keep Cr3/C3. That raises C_total/C_sample to about 3, and the reset and comparator parts with it (candidates 12 and 13 show the trend).
+
+The 120 µV aim is therefore out of reach for this architecture within its power, and it stands in `signoff/pending` with these figures. The specification's 150 µV at ss_100C_1v70 has 19 µV of margin.
+
+The fine INL is the loop's own quantization pattern, a few codes at ±3 (0.75 LSB) among codes that are mostly within ±1. With mismatch the extracted loop reads 0.81 to 0.87 LSB, above the aim of 0.8 and below the row's 1 LSB. A smaller peak needs more effective cycles, which the charge-moving handoff above would give and no passive switch can.
 
 ## ROM
 
-`make rom` refits the ROM for the drawn sizes. It first runs the model bench once at each of the five corners without mismatch (`signoff sim model/rom.toml ratios`), which extracts the loop parameters from the transistor netlists, then runs `model/fit_rom.py --spread 4` on the five parameter files. Each corner is spread over a 3 x 3 grid of ±4 % on Cr and C3, each point with its own C1 mismatch draw, and 1500 noisy conversions are taken at each of the 45 points, with inputs drawn uniformly over ±0.9 V from fixed seeds. The fit solves for the 128 weights and the two base terms by least squares against the ideal fine result (ideal CODE minus (k-1)·512), then rounds them to 1/64 of a 14-bit LSB. The residual over the noisy training set is 1.29 codes rms, and the same command always writes the same file. Without `--params`, `model/fit_rom.py` trains on the design estimates of the sweep instead.
+`make rom` refits the ROM for the drawn sizes. It first runs the model bench once at each of the five corners without mismatch (`signoff sim model/rom.toml ratios`), which extracts the loop parameters from the transistor netlists, then runs `model/fit_rom.py --spread 4` on the five parameter files. Each corner is spread over a 3 x 3 x 3 grid of ±4 % on Cr2, Cr3 and C3 apart, because an error in the P1 transfer moves Cr2 alone, each point with its own C1 mismatch draw. 1500 noisy conversions are taken at each of the 135 points, with inputs drawn uniformly over ±0.9 V from fixed seeds. The fit solves for the 128 weights and the two base terms by least squares against the ideal fine result (ideal CODE minus (k-1)·512), then rounds them to 1/64 of a 14-bit LSB. The residual over the noisy training set is 1.22 codes rms (6.70 codes at peak), and the same command always writes the same file. Without `--params`, `model/fit_rom.py` trains on the design estimates instead. `make rom` took 5 min 21 s of CPU and 3 min 21 s of wall time.
 
-## Model INL with the fitted ROM
+## Model INL and noise on the extracted loop
 
-These figures come from `signoff sim model/rom.toml ratios --samples 2` at the five corners, whose sampled runs extract the loop with the mismatch sample and run `model/run.py inl` against the same corner without mismatch. The fine part is the INL of that unmismatched ramp. The mismatch part is the peak of the difference between the two error curves averaged over 64 ramp points (14 mV), because mismatch moves each coarse level and so slides the fine quantization pattern from code to code.
+These figures come from `signoff sim signoff/eurza.toml model --samples 2` at the five corners, run after `make rom`. Its sampled runs extract the loop with the mismatch sample and run `model/run.py inl` against the same corner without mismatch, and its unsampled runs run the noise with its parts.
 
-| corner | INL, samples 1 and 2 (LSB) | fine part | mismatch part |
-|---|---|---|---|
-| tt_27C_1v80 | 0.676, 0.688 | 0.425, 0.537 | 0.178, 0.117 |
-| ss_100C_1v70 | 0.685, 0.666 | 0.570, 0.558 | 0.189, 0.118 |
-| ss_m20C_1v70 | 0.666, 0.603 | 0.410, 0.527 | 0.188, 0.099 |
-| ff_100C_1v90 | 0.671, 0.617 | 0.580, 0.561 | 0.167, 0.119 |
-| ff_m20C_1v90 | 0.647, 0.601 | 0.610, 0.539 | 0.193, 0.103 |
+| corner | INL, samples 1 and 2 (LSB) | noise (µV rms) | 95 % upper bound | noise, samples 1 and 2 | reset | chain | Cr2 | Cr3 | comparator | shared |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 0.861, 0.810 | 125.6 | 126.5 | 125.8, 125.5 | 44.1 | 8.6 | 48.9 | 57.8 | 65.5 | 61.2 |
+| ss_100C_1v70 | 0.857, 0.835 | 130.9 | 131.8 | 130.5, 129.5 | 46.8 | 11.4 | 53.0 | 59.9 | 68.3 | 61.3 |
+| ss_m20C_1v70 | 0.842, 0.814 | 115.2 | 115.9 | 116.0, 116.1 | 38.2 | 4.7 | 43.6 | 50.1 | 63.7 | 57.5 |
+| ff_100C_1v90 | 0.866, 0.828 | 141.3 | 142.3 | 141.0, 139.4 | 55.0 | 7.9 | 59.1 | 69.8 | 71.2 | 58.8 |
+| ff_m20C_1v90 | 0.848, 0.808 | 123.7 | 124.5 | 123.8, 124.2 | 45.3 | 7.2 | 49.2 | 58.9 | 65.3 | 55.2 |
 
-The model takes Cr2 and Cr3 from AC capacitances. A transient through the real P1 switch shows node 1 giving up a few per cent more charge than that at most corners, and the INL is steep in it: Cr2 scaled by 1.046 at ff_100C_1v90 moves the fine INL from 0.50 to 0.77 LSB. The README and the design review (DR24) give the transistor conversions that check it.
-
-## Noise
-
-`model/run.py noise` on the parameters extracted at each corner, with the fitted ROM, gives these input-referred estimates (the worst of 0.05 V and -0.3141 V, 200 conversions each). Each part is run with that source alone and also carries the code's own quantization spread, so the parts do not add up in quadrature to the total.
-
-| corner | noise (µV rms) | reset | Cr openings | comparator |
-|---|---|---|---|---|
-| tt_27C_1v80 | 128.9 | 71.9 | 144.6 | 80.0 |
-| ss_100C_1v70 | 138.9 | 77.2 | 145.1 | 79.7 |
-| ss_m20C_1v70 | 114.9 | 56.6 | 131.0 | 75.9 |
-| ff_100C_1v90 | 151.4 | 86.4 | 144.5 | 84.3 |
-| ff_m20C_1v90 | 125.7 | 68.6 | 139.1 | 78.7 |
-
-The noise row is held at ss_100C_1v70. At ff_100C_1v90, where the low MIM corner meets 100 C, the estimate is just over 150 µV. A larger Cr would lower the Cr part but breaks the INL (candidates 5 to 7 of the sweep).
+The comparator's noise at node 3, integrated from 1 Hz, is 51.1 µV (ss_m20C_1v70) to 68.7 µV (ff_100C_1v90), of which about 15.5 µV holds for a frame. The loaded ratios at tt are Cr2/C1 0.0108 (with Cr2's transfer through P1), Cr2/C2 0.0273 and Cr3/C3 0.0538.
 
 ## Trim search in input short
 
-In MODE 01 the tester weights the 128 BIT values with the ROM and picks the TRIM whose result lies nearest FINE = 512. `model/run.py trim` shows this with five comparator offsets across the trim range, four conversions a code, noise on. On the parameters extracted at tt_27C_1v80 and at ss_100C_1v70 (a trim step of 1.19 mV) every pick is the best code, and both corners give the same table.
+In MODE 01 the tester weights the 128 BIT values with the ROM and picks the TRIM whose result lies nearest FINE = 512. `model/run.py trim` shows this with five comparator offsets across the trim range, four conversions a code, noise on. The table below was made with the ROM and loop before the resize. The trim rows themselves come from the transistor trim bench (README, "Tester modes").
 
 | offset (mV) | chosen TRIM | residual (mV) | best TRIM | residual (mV) |
 |---|---|---|---|---|
@@ -107,11 +185,11 @@ The residual is the threshold at node 3 left with that code. An offset of +9.4 m
 | command | what it does |
 |---|---|
 | `python3 model/run.py convert --params FILE --vin V [--mode M] [--trim T]` | one noiseless conversion, prints `code`, `coarse` and `fine` |
-| `python3 model/run.py inl --params FILE --nominal FILE --out DIR` | two 8192-point ramps, prints `inl_lsb12`, `inl_fine_lsb12` and `inl_mismatch_lsb12`, writes `inl.csv` |
-| `python3 model/run.py noise --params FILE --out DIR` | 200 conversions at each of 0.05 V and -0.3141 V for every noise source, writes `noise.csv` |
+| `python3 model/run.py inl --params FILE --nominal FILE --out DIR [--ramp-seed N]` | two ramps over every 14-bit code at seeded places within each code, prints `inl_lsb12`, `inl_fine_lsb12` and `inl_mismatch_lsb12`, writes `inl.csv` |
+| `python3 model/run.py noise --params FILE --out DIR [--frames N] [--parts]` | N conversions (at least 500) at each of 16 inputs across a coarse step, pooled, with the 95 % upper bound; `--parts` also runs without each source and prints each part, writes `noise.csv` |
 | `python3 model/run.py trim --params FILE --out DIR` | the MODE 01 trim search at five offsets, writes `trim.csv` |
 | `python3 model/design_params.py --out FILE [--mismatch-seed N] [--cap high]` | a design-estimate parameter file |
 
-Every command builds the model with Verilator into the folder given by `--build`, or into a temporary folder, and reuses a build there that is newer than its sources. The model bench builds into its own run folder, so every signoff run builds afresh. Add `--simulator icarus` to run the same bench in Icarus, which gives identical codes. One `inl` call took 18.8 s of CPU with its build and one `noise` call 15.6 s. The model needs `+params=FILE` and stops if the file is missing a name, repeats one or holds a line that is not `name value`.
+Every command builds the model with Verilator into the folder given by `--build`, or into a temporary folder, and reuses a build there that is newer than its sources. The model bench builds into its own run folder, so every signoff run builds afresh. Add `--simulator icarus` to run the same bench in Icarus, which gives identical codes. A conversion takes about 0.15 ms of CPU under Verilator. The model needs `+params=FILE` and stops if the file is missing a name, repeats one or holds a line that is not `name value`.
 
 Because Icarus 13 rejects array parameters, the Icarus build reads a copy of the weight package in which WEIGHT is a `const` package variable with the same values.
