@@ -94,14 +94,14 @@ RUN_FOLDER = re.compile(r"^(?P<corner>.+)_vin_(?P<vin>-?[0-9.]+)$")
 
 
 def read_run(folder):
-    """Corner, input and both codes of one model bench run with a transistor conversion."""
+    """Corner, input and both codes of one model bench run with a transistor conversion, from its command log."""
     name = os.path.basename(folder.rstrip("/"))
     match = RUN_FOLDER.match(name)
     if not match:
         raise SensitiveError("run folder %s names no corner and input" % folder)
-    log = os.path.join(folder, "run.log")
+    log = os.path.join(folder, "command.log")
     if not os.path.exists(log):
-        raise SensitiveError("no run.log in %s" % folder)
+        raise SensitiveError("no command.log in %s" % folder)
     with open(log, errors="replace") as handle:
         text = handle.read()
     transistor = TRANSISTOR.findall(text)

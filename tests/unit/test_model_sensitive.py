@@ -51,7 +51,7 @@ class ReadRun(unittest.TestCase):
         folder = os.path.join(tempfile.mkdtemp(), name)
         os.makedirs(folder)
         if text is not None:
-            with open(os.path.join(folder, "run.log"), "w") as handle:
+            with open(os.path.join(folder, "command.log"), "w") as handle:
                 handle.write(text)
         return folder
 

@@ -13,46 +13,15 @@ Eurza is a 14-bit passive zoom ADC on SKY130 for on-chip test of an optical-link
 
 ## Results
 
-Every figure below comes from `make test`, which runs `signoff run` on `signoff/eurza.toml` and `signoff/comparator.toml` in a clean clone. The comparator is simulated from its extracted layout (`parasitics = "c"`) in both configurations. The phase generator, input switches, segment selectors and capacitor network are still schematics with estimated wire loads, so signoff marks the conversion and front-end rows "met on the schematic". The model rows take their parameters from the same netlists at the same corner. The conversion rows are worst cases over the listed inputs and corners, the trim rows over 30 fixed-seed mismatch samples at each of the five corners, and the INL row over two mismatch samples at each corner.
+Every figure below comes from `make test`, which runs `signoff run` on `signoff/eurza.toml` and `signoff/comparator.toml` in a clean clone, at commit «COMMIT». The comparator is simulated from its extracted layout (`parasitics = "c"`) in both configurations. The phase generator, input switches, segment selectors and capacitor network are still schematics with estimated wire loads, so signoff marks the conversion and front-end rows "met on the schematic". The model rows take their parameters from the same netlists at the same corner. The conversion rows are worst cases over the listed inputs and corners, the trim rows over 30 fixed-seed mismatch samples at each of the five corners, and the INL and `noise_corners` rows over two mismatch samples at each corner.
 
-| row | figure | limit | view | status | margin |
-|---|---|---|---|---|---|
-| window_typical: input inside the chosen window, five inputs at tt | 1.005 coarse LSB at 0.4503 V | at least 0.25 | extracted comparator, schematic front end | met | 0.755 LSB |
-| error_typical: final code against ideal, five inputs at tt | 0.0068 % of full scale (1.1 codes) at 0.05 V | at most 0.5 % | extracted comparator, schematic front end | met | 0.493 % |
-| window_corners: 0.4503 V and 0.87 V at all five corners | 1.005 coarse LSB, 0.4503 V at every corner | at least 0.25 | extracted comparator, schematic front end | met | 0.755 LSB |
-| error_corners: 0.4503 V and 0.87 V at all five corners | 0.0077 % of full scale (1.3 codes) at ff 100 C, 0.4503 V | at most 0.5 % | extracted comparator, schematic front end | met | 0.492 % |
-| power at tt, supply, reference and input | 230 µW at 0.05 V (the controller, in d_cosim, draws nothing here) | at most 400 µW | extracted comparator, schematic front end | met | 170 µW |
-| trimmed_offset, best code per sample | 0.69 mV at ff 100 C, sample 12 | at most 1 mV | extracted comparator | met | 0.31 mV |
-| trim_range, sigma of untrimmed offset over reach | 0.108 at ss -20 C | at most 0.25 | extracted comparator | met | 0.142 |
-| decision_time at 1 mV overdrive from the filter capacitor | 1.78 ns at ss 100 C, in both configurations | at most 15 ns | extracted comparator | met | 13.2 ns |
-| noise at ss 100 C, estimated from .noise | 138.9 µV rms | at most 150 µV rms | model | met | 11.1 µV |
-| noise_stretch | 138.9 µV rms | at most 80 µV rms | model | missed, stretch (gates nothing) | |
-| inl at 12 bits, two mismatch samples at each corner | 0.688 LSB at tt, sample 2 | at most 1 LSB | model | met | 0.312 LSB |
-| agreement of model and transistors at tt, five inputs | 0.0122 % of full scale (2 codes) at 0.4503 V | at most 0.05 % | model against extracted comparator, schematic front end | met | 0.038 % |
-| logic_failures and logic_checks | 0 failures in 9,868 checks | 0 failures, at least 100 checks | RTL and model in Icarus | met | |
-| setup_slack and hold_slack, slow and fast corners, 5 % derate | 19.93 ns and 0.091 ns | at least 0 ns | routed controller | met | |
-| route_violations: routing DRC, antennas, unrouted nets | 0 | 0 | routed controller | met | |
-| comparator DRC and LVS | no DRC error in either deck, LVS match | zero errors, a match | layout | met | |
+«RESULTS»
 
-These rows are the project's own, held at all five corners by the block benches:
+These rows are the project's own, held at all five corners by the block benches and the model:
 
-| row | figure | limit | view | status |
-|---|---|---|---|---|
-| overdrive: wrong decisions with stage 3 driven into saturation and back | 0 at every corner | at most 0 | extracted comparator | met |
-| timeout_enable: time left before the rising edge once the 48-unit plate has settled, VALID held low | 3.52 ns at ss -20 C | at least 0 ns | schematic | met |
-| valid_enable: EN from the timeout minus EN from a decision 16 ns after the falling edge | 7.50 ns at ff -20 C | at least 5 ns | schematic | met |
-| enable_off: EN fully off after the rising clock edge | 0.50 ns at ss -20 C | at most 1 ns | schematic | met |
-| break_before_make: reference switches off before the input switch conducts | 0.59 ns at ff 100 C | at least 0 ns | schematic | met |
-| sampling_settle: 8 sampling cycles after a full-scale step through 10 kΩ | 53.4 µV at ss 100 C | at most 110 µV | schematic | met |
+«OWNROWS»
 
-signoff's faults check applies each planted fault to a copy of the project and reruns the row it names. Every fault was caught.
-
-| fault | slip | caught by |
-|---|---|---|
-| `enable_timeout_early` | the phase generator's timer resistor drawn at a tenth of its length | `valid_enable`, 0 ns at every corner |
-| `feedforward_to_ground` | the feedforward units of C3 labelled VSS in place of node 2 | `noise`, 358.6 µV rms on the model |
-| `fine_window_late` | the controller weighs the fine decisions from one cycle late | `logic_failures`, 15 |
-| `quad_drains_crossed` (layout) | a quarter of each preamplifier stage's input quad strapped to the wrong output track | LVS on `signoff/comparator.toml` |
+signoff's faults check applies each planted fault to a copy of the project and reruns the row it names. «FAULTS»
 
 The controller's Icarus benches (`make rtl-test`) and the logic bench check the frame timing, the SAR, the window, the four modes, a mode change and a reset in mid-frame, the ROM arithmetic and the saturation of CODE at both ends (design review DR4).
 
@@ -60,9 +29,9 @@ The block benches were also run outside CI at three crossed corners (fast transi
 
 ## Simulation time
 
-`make test` measures the first frame after reset, which samples for 12 cycles. One conversion, `signoff sim signoff/eurza.toml convert --corner tt_27C_1v80 --at vin=0.05`, takes 5 min 7 s of CPU on one core with the input switches and the resized loop, measured with one or two other simulations running. Before those changes it took 3 min 50 s on a quiet machine. Either is over the design review's 3-minute target (DR13), which stands in `signoff/pending`. A trim search takes 12.6 s of CPU a sample at tt and 13.6 s at ss_m20C_1v70 on the extracted comparator, over the 10 s target, and also stands in `signoff/pending`. One run of the model bench without a transistor conversion takes about 40 s of CPU, most of it in its own block simulations and the model's Verilator build, and the controller's flow about 12 min.
+`make test` measures the first frame after reset, which samples for 12 cycles. One conversion, `signoff sim signoff/eurza.toml convert --corner tt_27C_1v80 --at vin=0.05`, takes 53 s of CPU on one core, measured with one other simulation running. XSPICE cuts ngspice's truncation tolerance from 7 to 1 for the whole circuit once d_cosim is in it, and the conversion decks set `xtrtol=7` to restore the default, which cut the same conversion from 121 s on the same machine. A trim sample takes 3.6 s of CPU at tt and 5.0 s at ss_m20C_1v70, where it includes the search at 27 C. A run of the model bench takes 22 to 60 s of CPU, most of it in its block simulations, and the controller's flow 3 min 29 s.
 
-The whole of `.ci/run` on a clean clone with an empty HOME, at commit bca866a, took 167 min 13 s of CPU (user time) and 28 min 38 s of wall time on 8 cores, under the design review's 180 CPU-minutes. Earlier runs at d6873fb and ab505ff, with the same figures, took 169 min 23 s and 156 min 45 s of CPU. It ended with SIGNOFF PASS on both `signoff/comparator.toml` and `signoff/eurza.toml`.
+The whole of `.ci/run` on a clean clone with an empty HOME, at commit «COMMIT», took «CPU» of CPU (user time) and «WALL» of wall time on 8 cores, against the 150 CPU-minutes that let CI land within 120 minutes on a 2-core machine up to 1.5 times slower. It ended with SIGNOFF PASS on both `signoff/comparator.toml` and `signoff/eurza.toml`.
 
 ## Feedback levels through the coarse array
 
@@ -72,13 +41,15 @@ The specification names a two-capacitor serial feedback DAC. Eurza does not use 
 
 | cycles | phase | what happens |
 |---|---|---|
-| 0-7 | sample | C1 bottom plates on VINP/VINN (overrange segments on VCM), every top plate on VREFP |
-| 8-12 | SAR | top plates released first, nodes 1 to 3 joined, one bit a cycle |
+| 0-7 | sample | C1 bottom plates on VINP/VINN (overrange segments on VCM), top plates of nodes 1 to 3 on VREFP |
+| 8-12 | SAR | top plates released first, nodes 1 and 3 joined while node 2 keeps its reset level, one bit a cycle |
 | 13 | handoff | chain opened while CLK is high, plates move to k-1 or k+2 while CLK is low |
 | 14-141 | fine | 128 loop cycles |
 | 142-143 | output | CODE, COARSE and FINE updated, DONE pulsed |
 
 In every cycle the comparator strobes on the falling clock edge. While CLK is low the phase generator raises its enable once the comparator has decided, or 24 to 33 ns after the falling edge if it has not, and gates it with D into ENHI and ENLO. Each segment selector then latches HI when the decision is 1 and LO when it is 0, so a cycle whose decision is late still moves the plates to the level that the controller counts. CLK closes ENHI and ENLO 0.3 to 0.5 ns after its rising edge. The controller never sits between the decision and the plates. In the SAR it presents the two possible next trials as LO and HI, and in the fine cycles the window edges k-1 and k+2. Node 1 floats while the plates move (design review DR1).
+
+During sampling and the SAR the chain switch joins node 3 to node 1 alone, node 2 has its own reset switch on RST, and P1 stays open, so the SAR's residue lands on nodes 1 and 3 only and node 2 starts the fine cycles at rest (DR43). P2 keeps Cr2 on node 2 and Cr3 on node 3 until the handoff.
 
 At the start of sampling the selectors' reference switches follow RST, and the input switches follow SMP through a delay inverter, so every reference switch of a plate is off before its input switch conducts.
 
@@ -97,63 +68,43 @@ MODE and TRIM are latched at the start of each frame.
 
 In input short the pins still carry live sense voltages, so the input switches are in series between the pins and the selectors and open in this mode (design review DR16). A shorted input sits at FINE = 512 with k = 16. To trim the comparator, the tester converts in MODE 01 at each TRIM code, weights the 128 BIT values with the ROM's weights exactly as the controller does, and picks the TRIM whose result is nearest FINE = 512 (DR10). A plain count of ones would not do, because the feedback toggles between levels 15 and 18.
 
-`make short` converts in MODE 01 on transistors at tt (extracted comparator, schematic front end): at TRIM 0, 8 and 15 with 0 V on the pins, and at TRIM 8 with +0.87 V and -0.87 V on the pins through 10 kΩ.
+A tester trims once, at room temperature, while the trim step moves from 1.08 to 1.35 mV over the corners (DR36). The `trim` bench therefore also finds, in each sample, the code that a short search at 27 C and 1.8 V picks, and reads that code's offset at the corner's own temperature and supply in the same ngspice session (`offset_held_mv`, row `trim_held`). «TRIMHELD»
 
-| TRIM | pins | FINE | CODE | ones of 128 | mean pin current while sampling |
-|---|---|---|---|---|---|
-| 0 | 0 V | 345 | 8025 | 24 | 0.12 nA |
-| 8 | 0 V | 511 | 8191 | 42 | 0.12 nA |
-| 15 | 0 V | 658 | 8338 | 60 | 0.12 nA |
-| 8 | +0.87 V | 511 | 8191 | 42 | 7.1 nA |
-| 8 | -0.87 V | 511 | 8191 | 42 | 7.3 nA |
-
-FINE rises with TRIM (DR5) and does not move with the voltage on the pins (DR16). These runs were made with the ROM of commit d6873fb, outside CI, and took 19 min of CPU for the six conversions.
+«SHORT»
 
 ## Real-number model
 
-`model/eurza_model.sv` solves the charge equations of each side of the loop in every phase: top-plate sampling on C1's segments, the joined SAR, the handoff, and each fine cycle's two phases on C1, Cr2, C2, Cr3 and C3 with its feedforward units, with the feedback levels applied through C1's bottom plates while node 1 floats. The comparator is a threshold at node 3 with an offset and Gaussian noise. The model instantiates the controller RTL itself, so the model and the logic bench exercise the logic that ships.
+`model/eurza_model.sv` solves the charge equations of each side of the loop in every phase: top-plate sampling on C1's segments, the SAR on two groups (nodes 1 and 3 with Cr3, and node 2 with Cr2, coupled by C3F), the handoff, and each fine cycle's two phases on C1, Cr2, C2, Cr3 and C3 with its feedforward units, with the feedback levels applied through C1's bottom plates while node 1 floats. The comparator is a threshold at node 3 with an offset and noise. The model instantiates the controller RTL itself, so the model and the logic bench exercise the logic that ships.
 
-The `model` bench (`bench/model.py`) makes the model's parameters at the corner and mismatch sample of its run. It measures the loop capacitances through the real switches, selectors and extracted comparator by AC probe currents, the reset and Cr kT/C and the comparator's noise from `.noise`, and the comparator threshold at TRIM 7, 8 and 9 by bisection. It writes them to `params.txt` in the run folder and then runs the model:
+The `model` bench (`bench/model.py`) makes the model's parameters at the corner and mismatch sample of its run:
 
-- a sampled run gives `inl_lsb12`, an 8192-point ramp over ±0.9 V against its best-fit line, with the fine part (the same corner without mismatch) and the mismatch part printed apart;
-- the run at ss_100C_1v70 gives `noise_uv`, the rms of 200 seeded conversions at each of 0.05 V and -0.3141 V, with the network reset, the Cr openings and the comparator printed apart; it is an estimate from `.noise`, because ngspice has no periodic noise analysis;
+- the loop capacitances through the real switches, selectors and extracted comparator, by AC probe currents, with node 3 measured in a transient in which the latch has decided and stages 1 and 2 are equalized, the state that node 3 is in while P2 joins Cr3 to it (DR31);
+- Cr2 as node 1 sees it through P1, solved from two opposite plate steps under Gear integration. P1's channel charge grows with the node voltage and part of it lands on Cr2, so node 1 gives up 1.6 to 2.1 % more charge than Cr2's AC capacitance. The bench fails when a sharing step's change between two runs departs from the charge equations by more than 0.5 % of its two steps (DR32);
+- kT/C of the reset of both groups, of JN's opening between nodes 1 and 3 and of each Cr opening, from `.noise`;
+- the comparator's noise from `.noise` integrated from 1 Hz, split by its autocorrelation at the strobe instants into a part held for the frame, three first-order parts with corners at 10 kHz, 100 kHz and 1 MHz, and a part drawn at each decision (DR28). The run fails if a poly resistor group makes no noise;
+- the comparator threshold at TRIM 7, 8 and 9 by bisection.
+
+It writes them to `params.txt` in the run folder and then runs the model:
+
+- a sampled run gives `inl_lsb12`, a ramp over every 14-bit code with each point at a seeded place within its code, each code judged against the ideal quantizer's code for the same input before the best-fit line (DR30, DR42), with the fine part (the same corner without mismatch) and the mismatch part printed apart. It also gives `noise_sampled_uv`, the noise over 16,000 conversions, for the `noise_corners` row;
+- an unsampled run gives `noise_uv`, the rms of 2,000 seeded conversions at each of 16 inputs across one coarse step, each about its own input's mean, with its 95 % upper bound and each input's rms (DR29, DR40). Each source's part is the total less the run without it, on paired draws (DR41), and the shared part is what no single source holds, the code's own quantization error spread by the noise. It is an estimate from `.noise`, because ngspice has no periodic noise analysis;
 - a run with an input converts it on transistors too, with the same netlist and corner, and prints `agreement_pct_fs`.
 
-In `make test` (commit bca866a) the model bench printed these figures. The loaded ratios at tt are Cr2/C1 0.0106, Cr2/C2 0.0192 and Cr3/C3 0.0395, and each side of node 3 carries 0.27 pF besides C3, most of it the comparator's input. The poly resistors of the comparator make 4.3 % (tt) to 5.1 % (ss 100 C) of its output noise.
+«MODELFIGURES»
 
-| figure | tt_27C_1v80 | ss_100C_1v70 | ss_m20C_1v70 | ff_100C_1v90 | ff_m20C_1v90 |
-|---|---|---|---|---|---|
-| INL, samples 1 and 2 (LSB) | 0.676, 0.688 | 0.685, 0.666 | 0.666, 0.603 | 0.671, 0.617 | 0.647, 0.601 |
-| fine part (LSB) | 0.425, 0.537 | 0.570, 0.558 | 0.410, 0.527 | 0.580, 0.561 | 0.610, 0.539 |
-| mismatch part (LSB) | 0.178, 0.117 | 0.189, 0.118 | 0.188, 0.099 | 0.167, 0.119 | 0.193, 0.103 |
+`make sensitive` finds the two inputs whose model codes move most when Cr2 through P1 changes by 2 %, summed over the five corners, converts them on transistors at every corner with the model bench, and compares each with the model of the same netlist and corner (DR34). It runs outside CI. «SENSITIVE»
 
-At ss_100C_1v70 the noise is 138.9 µV rms. With one source at a time it is 77.2 µV from the network reset, 145.1 µV from the two Cr openings and 79.7 µV from the comparator (61.8 µV at node 3). Each part also carries the code's own quantization spread, so the parts do not add up to the total in quadrature. The model estimates 151 µV at ff_100C_1v90, where the low MIM corner meets 100 C, which the noise row does not cover (design review DR25, `signoff/pending`).
+`make inl-yield` draws C1's 102 units a side in the model, 100 fixed-seed draws each at tt_27C_1v80 and at the corner with the worst INL without mismatch, from the kit's MIM mismatch coefficient (0.0743 % a unit) on that corner's extracted capacitances (DR35). It first checks that sigma against the two extracted mismatch samples at tt, whose 32 segment deviations read «CHECK» times the kit's sigma rms. It runs outside CI. «YIELD»
 
-| input (V) | transistor CODE | model CODE | ideal |
-|---|---|---|---|
-| -0.87 | 273 | 273 | 273.1 |
-| -0.3141 | 5333 | 5333 | 5333.0 |
-| 0.05 | 8646 | 8647 | 8647.1 |
-| 0.4503 | 12291 | 12289 | 12290.9 |
-| 0.87 | 16110 | 16110 | 16110.9 |
-
-The model takes Cr2 and Cr3 from AC capacitances, while a transient through the real P1 switch shows node 1 giving up a few per cent more charge at most corners, and the INL is steep in this (DR24). The inputs at which the model's codes move most for such a change, -0.852 V and -0.8274 V, were also converted on transistors at three corners with `signoff sim signoff/eurza.toml model --corner ff_100C_1v90,ff_m20C_1v90,ss_100C_1v70 --at vin=-0.852,-0.8274 --samples 0`, outside CI. The transistor codes lie within 3 codes of the model's and within 2 codes of ideal.
-
-| corner | -0.852 V, transistor / model | -0.8274 V, transistor / model |
-|---|---|---|
-| ff_100C_1v90 | 435 / 438 | 659 / 661 |
-| ff_m20C_1v90 | 436 / 437 | 659 / 662 |
-| ss_100C_1v70 | 436 / 438 | 662 / 661 |
-
-The loop sizes were chosen on the model. The plan's C2 of 64 units and C3 of 16 with half of it on node 2 left 1.0 LSB of fine INL over a ±4 % spread of the Cr and C3 ratios, so C2 is 56 units and C3 24 with 5 of them on node 2, in the same 184 units a side. The sweep is in `doc/loop_sizing.md`. `make rom` extracts the loop parameters at the five corners with the same bench (`model/rom.toml`) and fits the 128 weights and the two base terms by least squares on noisy model conversions, each corner spread over ±4 % of Cr and C3 with its own C1 mismatch draws.
+The loop sizes, the handoff and the ROM were chosen on the model, and `doc/loop_sizing.md` gives the sweep. C2 is 40 units and C3 36 with 7 on node 2, Cr2 one unit and Cr3 two, in 181 units a side. With node 2 out of the SAR and these sizes the noise at ss_100C_1v70 fell from 148.7 µV to 130.9 µV on the same model, and at ff_100C_1v90 from 162.1 µV to 141.3 µV. The plan's aim of 120 µV and 0.8 LSB at every corner is not reached, and `doc/loop_sizing.md` shows why (`signoff/pending`: `noise_margin`, `inl_margin`). `make rom` extracts the loop parameters at the five corners with the same bench (`model/rom.toml`) and fits the 128 weights and the two base terms by least squares on noisy model conversions, each corner spread over ±4 % of Cr2, Cr3 and C3 apart with its own C1 mismatch draws.
 
 ## Controller flow
 
-`flow/flow.py` runs the controller with its ROM through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, and the `flow` bench in CI). The flow repairs timing at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, and `flow/timing.tcl` times the routed design at each of them on its own, with the routed parasitics.
+`flow/flow.py` runs the controller with its ROM through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, and the `flow` bench in CI). The flow repairs timing at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, and `flow/timing.tcl` times the routed design at each of them on its own, with the routed parasitics. Detailed routing reuses global routing's pin access, and the cells are padded by two sites in global placement and one in detailed placement, which halved the router's time.
 
 The phase generator closes the selectors' enables 0.31 to 0.50 ns after the rising clock edge over the five corners (the `enable_off` row). `flow/constraint.sdc` therefore holds LO, HI, JOIN, SAMPLE, LOOP and SHORT for at least 1.0 ns after the edge with a minimum output delay, and the flow inserts hold buffers to meet it (DR15). The flow script checks that the d_cosim delay of the transistor benches (1 ns) is no longer than the routed controller's earliest selector output.
 
-In `make test` (commit bca866a) the routed controller had 19.93 ns of setup slack (ss_100C_1v60) and 0.091 ns of hold slack (ff_n40C_1v95), with no routing DRC violation, antenna violation or unrouted net. Its earliest selector control changes 1.44 ns after the clock edge at the fast corner. The controller draws 144 µW at tt_025C_1v80 by `report_power` with the flow's default switching activity, so the converter draws about 374 µW with the 230 µW of the analog side, under the 400 µW of the power row, which counts the analog side alone. The plan's 70 µW for the logic is exceeded (`signoff/pending`: `controller_power`).
+«FLOWFIGURES»
 
 ## Datasheet
 
@@ -199,6 +150,8 @@ You need the machine's EDA tools on PATH (ngspice 45 with XSPICE, KLU and d_cosi
 | `make rom` | extracts the loop parameters at the five corners and refits the decimator ROM in `rtl/eurza_weights.sv` |
 | `make model-sweep`, `make model-corners` | the loop sizing sweep of `doc/loop_sizing.md`, and the model at design-estimate corners, both outside CI |
 | `make short` | converts in MODE 01 on transistors at TRIM 0, 8 and 15 and with ±0.87 V on the pins, outside CI |
+| `make sensitive` | converts the model's two inputs most sensitive to the P1 transfer on transistors at every corner and compares them with the model, outside CI |
+| `make inl-yield` | the model's INL over 100 drawn C1 mismatches at tt and at the worst corner, outside CI |
 | `make flow` | runs the controller through the OpenROAD flow and prints its slack, violations and power |
 | `make datasheet` | regenerates `doc/datasheet.md` and its plots from the last signoff run |
 | `make unit` | runs the measurement code's unit tests |
