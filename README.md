@@ -70,7 +70,17 @@ In input short the pins still carry live sense voltages, so the input switches a
 
 A tester trims once, at room temperature, while the trim step moves from 1.08 to 1.35 mV over the corners (DR36). The `trim` bench therefore also finds, in each sample, the code that a short search at 27 C and 1.8 V picks, and reads that code's offset at the corner's own temperature and supply in the same ngspice session (`offset_held_mv`, row `trim_held`). «TRIMHELD»
 
-«SHORT»
+`make short` converts in MODE 01 on transistors at tt (extracted comparator, schematic front end): at TRIM 0, 8 and 15 with 0 V on the pins, and at TRIM 8 with +0.87 V and -0.87 V on the pins through 10 kΩ.
+
+| TRIM | pins | FINE | CODE | ones of 128 | mean pin current while sampling |
+|---|---|---|---|---|---|
+| 0 | 0 V | 349 | 8029 | 26 | 0.11 nA |
+| 8 | 0 V | 512 | 8192 | 42 | 0.11 nA |
+| 15 | 0 V | 655 | 8335 | 59 | 0.11 nA |
+| 8 | +0.87 V | 512 | 8192 | 42 | 7.0 nA |
+| 8 | -0.87 V | 512 | 8192 | 42 | 7.2 nA |
+
+FINE rises with TRIM (DR5) and does not move with the voltage on the pins (DR16). These runs were made with the resized loop and its ROM, outside CI, and took 5 min 18 s of CPU for the six conversions.
 
 ## Real-number model
 
@@ -170,7 +180,7 @@ While you work on one block, run one bench at one corner, for example `signoff s
 | `netlist/` | `comparator.spice` and `eurza.spice`, which join the leaf cells and the controller |
 | `layout/` | the comparator's Magic script and the script that draws its picture |
 | `rtl/` | the controller, its generated weight ROM and its d_cosim wrapper |
-| `model/` | the real-number model, its runner, the ROM fit and the sizing sweep |
+| `model/` | the real-number model, its runner, the ROM fit, the sizing sweep, the search for the inputs most sensitive to the P1 transfer and the INL yield over mismatch draws |
 | `flow/` | the OpenROAD flow script, its configuration, constraints and timing script |
 | `bench/` | ngspice decks and command benches: convert, decide, overdrive, trim, phase, sampling, short, model, logic |
 | `signoff/` | the locked limits, the two configurations, and `pending`, the list of what is not met yet |
