@@ -479,6 +479,11 @@ SHARING_RUNS = (("full", 0.7, "enhi"), ("reverse", -0.7, "enlo"), ("half", 0.8, 
 SHARING_PAIRS = (("full", "reverse"), ("full", "half"))
 SHARING_TOLERANCE = 0.005
 
+# An error below this is not judged, because a step of a few uV, such as node 3's
+# where no feedforward capacitance is drawn, has no meaningful share. It lies fifty
+# times below the comparator's noise at node 3.
+SHARING_FLOOR_V = 1e-6
+
 
 def pulse_points(windows, vdd):
     """PWL points of a control high over each (on, off) window in ns."""
@@ -657,7 +662,7 @@ def sharing_errors(steps, tolerance=SHARING_TOLERANCE, scales=None):
         if not (math.isfinite(simulated) and math.isfinite(predicted)) or predicted == 0 or not scale > 0:
             raise BenchError("charge sharing, %s: no step to compare" % event)
         error = step_error(simulated, predicted, scale)
-        if abs(error) > tolerance:
+        if abs(error) > tolerance and abs(simulated - predicted) > SHARING_FLOOR_V:
             failed.append((event, error))
     return failed
 

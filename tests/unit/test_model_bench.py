@@ -272,6 +272,13 @@ class Transfer(unittest.TestCase):
         with self.assertRaises(model.BenchError):
             model.sharing_errors({"shared": (1.0, 0.0)})
 
+    def test_microvolt_steps_are_not_judged(self):
+        print("sharing check: an error under 1 uV passes, a larger one on the same step fails")
+        self.assertEqual(model.sharing_errors({"dumped3": (-5.0e-6, -5.4e-6)}), [])
+        failed = model.sharing_errors({"dumped3": (-5.0e-6, -7.4e-6)})
+        self.assertEqual([event for event, _ in failed], ["dumped3"])
+        self.assertEqual(model.sharing_errors({"dumped3": (-7.4e-6, -5.0e-6)})[0][0], "dumped3")
+
     def test_change_judged_against_its_steps(self):
         print("sharing check: a change between runs is judged as a share of its two steps")
         changes = {"shared": (0.995, 1.0)}
