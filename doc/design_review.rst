@@ -181,12 +181,12 @@ Before any design work the plan went to reviewers who had no part in it and who 
      - The agreement row allows 8 codes and its five inputs barely see the P1 transfer.
      - medium
      - ``make sensitive`` finds the two inputs whose model code moves most when Cr2 through P1 changes by 2 %, summed over the five corners, converts them on transistors at every corner and compares each with the model of the same netlist and corner.
-     - SENSITIVE_RESULT
+     - ``make sensitive`` (outside CI): at -0.8378 V and -0.6652 V the transistor codes lie within 2 codes of the model at all five corners (README).
    * - DR35
      - The INL row rests on two mismatch draws.
      - medium
      - ``make inl-yield`` draws C1's units in the model from the kit's MIM mismatch coefficient (0.0743 % a unit) on the capacitances extracted at tt_27C_1v80 and at the corner with the worst INL, 100 fixed-seed draws each, after checking the sigma against two extracted mismatch samples.
-     - YIELD_RESULT
+     - ``make inl-yield`` (outside CI): 95th percentile 0.992 LSB at tt_27C_1v80 and 1.005 LSB at ss_100C_1v70, worst 1.040 and 1.038 LSB, 4 and 6 draws of 100 over 1 LSB (``signoff/pending``: ``inl_yield``). The extracted samples deviate 0.76 times the kit's sigma.
    * - DR36
      - A tester trims once at room temperature, while the trim step moves from 1.09 to 1.34 mV over the corners.
      - medium

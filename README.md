@@ -102,9 +102,26 @@ It writes them to `params.txt` in the run folder and then runs the model:
 
 «MODELFIGURES»
 
-`make sensitive` finds the two inputs whose model codes move most when Cr2 through P1 changes by 2 %, summed over the five corners, converts them on transistors at every corner with the model bench, and compares each with the model of the same netlist and corner (DR34). It runs outside CI. «SENSITIVE»
+`make sensitive` finds the two inputs whose model codes move most when Cr2 through P1 changes by 2 %, summed over the five corners, converts them on transistors at every corner with the model bench, and compares each with the model of the same netlist and corner (DR34). It runs outside CI. The inputs were -0.8378 V and -0.6652 V. On the resized loop the transistor codes lie within 2 codes of the model's at every corner, which meets the aim of 2 codes, and within 2 codes of ideal. The whole target took 19 min 25 s of CPU and 7 min 44 s of wall time.
 
-`make inl-yield` draws C1's 102 units a side in the model, 100 fixed-seed draws each at tt_27C_1v80 and at the corner with the worst INL without mismatch, from the kit's MIM mismatch coefficient (0.0743 % a unit) on that corner's extracted capacitances (DR35). It first checks that sigma against the two extracted mismatch samples at tt, whose 32 segment deviations read «CHECK» times the kit's sigma rms. It runs outside CI. «YIELD»
+| corner | -0.8378 V, transistor / model | -0.6652 V, transistor / model |
+|---|---|---|
+| tt_27C_1v80 | 567 / 567 | 2135 / 2135 |
+| ss_100C_1v70 | 566 / 567 | 2137 / 2135 |
+| ss_m20C_1v70 | 565 / 567 | 2135 / 2135 |
+| ff_100C_1v90 | 567 / 567 | 2138 / 2137 |
+| ff_m20C_1v90 | 565 / 567 | 2137 / 2135 |
+
+The ideal codes are 566.2 and 2137.2. A transistor conversion whose node 3 passes within a few tens of µV of the threshold in some cycle can take another, equivalent decision path and move by several codes: at 0.05 V the model bench's transistor codes were 8645 at tt and ss_m20C_1v70, 8648 at ff_100C_1v90, 8637 at ff_m20C_1v90 and 8656 at ss_100C_1v70, against the model's 8645 and the ideal 8647.1. At ff_m20C_1v90 the conversion reads 8646 with the truncation tolerance that XSPICE sets, so that case is the simulator's error. The agreement row holds only at tt, where all five inputs agree within 1 code.
+
+`make inl-yield` draws C1's 102 units a side in the model, 100 fixed-seed draws each at tt_27C_1v80 and at the corner with the worst INL without mismatch, from the kit's MIM mismatch coefficient (0.0743 % a unit) on that corner's extracted capacitances (DR35). It first checks that sigma against the two extracted mismatch samples at tt, whose 32 segment deviations read 0.76 times the kit's sigma rms. It runs outside CI. The worst corner without mismatch was ss_100C_1v70 (0.764 LSB). The target took 15 min 56 s of CPU and 6 min 18 s of wall time.
+
+| corner | without mismatch | median | 95th percentile | worst | draws over 1 LSB |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 0.757 | 0.808 | 0.992 | 1.040 | 4 of 100 |
+| ss_100C_1v70 | 0.764 | 0.815 | 1.005 | 1.038 | 6 of 100 |
+
+The plan asks for a 95th percentile of at most 1 LSB at both corners. It is met at tt and missed by 0.005 LSB at ss_100C_1v70, where 6 of the 100 draws exceed 1 LSB (`signoff/pending`: `inl_yield`). The two samples of the `inl` row happen to lie near the median.
 
 The loop sizes, the handoff and the ROM were chosen on the model, and `doc/loop_sizing.md` gives the sweep. C2 is 40 units and C3 36 with 7 on node 2, Cr2 one unit and Cr3 two, in 181 units a side. With node 2 out of the SAR and these sizes the noise at ss_100C_1v70 fell from 148.7 µV to 130.9 µV on the same model, and at ff_100C_1v90 from 162.1 µV to 141.3 µV. The plan's aim of 120 µV and 0.8 LSB at every corner is not reached, and `doc/loop_sizing.md` shows why (`signoff/pending`: `noise_margin`, `inl_margin`). `make rom` extracts the loop parameters at the five corners with the same bench (`model/rom.toml`) and fits the 128 weights and the two base terms by least squares on noisy model conversions, each corner spread over ±4 % of Cr2, Cr3 and C3 apart with its own C1 mismatch draws.
 
