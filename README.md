@@ -13,15 +13,50 @@ Eurza is a 14-bit passive zoom ADC on SKY130 for on-chip test of an optical-link
 
 ## Results
 
-Every figure below comes from `make test`, which runs `signoff run` on `signoff/eurza.toml` and `signoff/comparator.toml` in a clean clone, at commit «COMMIT». The comparator is simulated from its extracted layout (`parasitics = "c"`) in both configurations. The phase generator, input switches, segment selectors and capacitor network are still schematics with estimated wire loads, so signoff marks the conversion and front-end rows "met on the schematic". The model rows take their parameters from the same netlists at the same corner. The conversion rows are worst cases over the listed inputs and corners, the trim rows over 30 fixed-seed mismatch samples at each of the five corners, and the INL and `noise_corners` rows over two mismatch samples at each corner.
+Every figure below comes from `make test`, which runs `signoff run` on `signoff/eurza.toml` and `signoff/comparator.toml` in a clean clone, at commit 27744f8. The comparator is simulated from its extracted layout (`parasitics = "c"`) in both configurations. The phase generator, input switches, segment selectors and capacitor network are still schematics with estimated wire loads, so signoff marks the conversion and front-end rows "met on the schematic". The model rows take their parameters from the same netlists at the same corner. The conversion rows are worst cases over the listed inputs and corners, the trim rows over 30 fixed-seed mismatch samples at each of the five corners, and the INL and `noise_corners` rows over two mismatch samples at each corner.
 
-«RESULTS»
+| row | figure | limit | view | status | margin |
+|---|---|---|---|---|---|
+| window_typical: input inside the chosen window, five inputs at tt | 1.005 coarse LSB at 0.4503 V | at least 0.25 | extracted comparator, schematic front end | met | 0.755 LSB |
+| error_typical: final code against ideal, five inputs at tt | 0.0129 % of full scale (2.1 codes) at 0.05 V | at most 0.5 % | extracted comparator, schematic front end | met | 0.487 % |
+| window_corners: 0.4503 V and 0.87 V at all five corners | 1.005 coarse LSB, 0.4503 V at every corner | at least 0.25 | extracted comparator, schematic front end | met | 0.755 LSB |
+| error_corners: 0.4503 V and 0.87 V at all five corners | 0.0077 % of full scale (1.3 codes) at ff 100 C, 0.4503 V | at most 0.5 % | extracted comparator, schematic front end | met | 0.492 % |
+| power at tt, supply, reference and input | 227 µW at 0.05 V (the controller, in d_cosim, draws nothing here) | at most 400 µW | extracted comparator, schematic front end | met | 173 µW |
+| trimmed_offset, best code per sample | 0.69 mV at ff 100 C, sample 12 | at most 1 mV | extracted comparator | met | 0.31 mV |
+| trim_range, sigma of untrimmed offset over reach | 0.107 at ss -20 C | at most 0.25 | extracted comparator | met | 0.143 |
+| decision_time at 1 mV overdrive from the filter capacitor | 1.78 ns at ss 100 C, in both configurations | at most 15 ns | extracted comparator | met | 13.2 ns |
+| noise at ss 100 C, estimated from .noise | 130.9 µV rms, 95 % upper bound 131.8 µV | at most 150 µV rms | model | met | 19.1 µV |
+| noise_stretch | 130.9 µV rms | at most 80 µV rms | model | missed, stretch (gates nothing) | |
+| inl at 12 bits, two mismatch samples at each corner | 0.866 LSB at ff 100 C, sample 1 | at most 1 LSB | model | met | 0.134 LSB |
+| agreement of model and transistors at tt, five inputs | 0.0061 % of full scale (1 code) | at most 0.05 % | model against extracted comparator, schematic front end | met | 0.044 % |
+| logic_failures and logic_checks | 0 failures in 9,868 checks | 0 failures, at least 100 checks | RTL and model in Icarus | met | |
+| setup_slack and hold_slack, slow and fast corners, 5 % derate | 20.10 ns and 0.094 ns | at least 0 ns | routed controller | met | |
+| route_violations: routing DRC, antennas, unrouted nets | 0 | 0 | routed controller | met | |
+| comparator DRC and LVS | no DRC error in either deck, LVS match | zero errors, a match | layout | met | |
 
 These rows are the project's own, held at all five corners by the block benches and the model:
 
-«OWNROWS»
+| row | figure | limit | view | status |
+|---|---|---|---|---|
+| noise_corners: noise at all five corners, two mismatch samples each, 16,000 conversions a run | 141.0 µV at ff 100 C, sample 1 (95 % upper bound 142.3 µV); 116.0 µV at best | at most 150 µV | model | met |
+| trim_held: offset with the code a tester picks at 27 C and 1.8 V, read at the corner | 0.72 mV at ff 100 C, sample 14 | at most 1 mV | extracted comparator | met |
+| overdrive: wrong decisions with stage 3 driven into saturation and back | 0 at every corner | at most 0 | extracted comparator | met |
+| timeout_enable: time left before the rising edge once the 48-unit plate has settled, VALID held low | 3.72 ns at ss -20 C | at least 0 ns | schematic | met |
+| valid_enable: EN from the timeout minus EN from a decision 16 ns after the falling edge | 7.46 ns at ff -20 C | at least 5 ns | schematic | met |
+| enable_off: EN fully off after the rising clock edge | 0.50 ns at ss -20 C | at most 1 ns | schematic | met |
+| break_before_make: reference switches off before the input switch conducts | 0.59 ns at ff 100 C | at least 0 ns | schematic | met |
+| sampling_settle: 8 sampling cycles after a full-scale step through 10 kΩ | 53.7 µV at ss 100 C | at most 110 µV | schematic | met |
 
-signoff's faults check applies each planted fault to a copy of the project and reruns the row it names. «FAULTS»
+No sample of the 150 exceeds 1 mV in `trim_held`, so at 95 % confidence at most 2.0 % of parts would (9.5 % for one corner's 30 samples).
+
+signoff's faults check applies each planted fault to a copy of the project and reruns the row it names. Every fault was caught.
+
+| fault | slip | caught by |
+|---|---|---|
+| `enable_timeout_early` | the phase generator's timer resistor drawn at a tenth of its length | `valid_enable`, 0 ns at every corner |
+| `feedforward_to_ground` | the feedforward units of C3 labelled VSS in place of node 2 | `noise`, 297.0 µV rms on the model |
+| `fine_window_late` | the controller weighs the fine decisions from one cycle late | `logic_failures`, 17 |
+| `quad_drains_crossed` (layout) | a quarter of each preamplifier stage's input quad strapped to the wrong output track | LVS on `signoff/comparator.toml` |
 
 The controller's Icarus benches (`make rtl-test`) and the logic bench check the frame timing, the SAR, the window, the four modes, a mode change and a reset in mid-frame, the ROM arithmetic and the saturation of CODE at both ends (design review DR4).
 
@@ -31,7 +66,7 @@ The block benches were also run outside CI at three crossed corners (fast transi
 
 `make test` measures the first frame after reset, which samples for 12 cycles. One conversion, `signoff sim signoff/eurza.toml convert --corner tt_27C_1v80 --at vin=0.05`, takes 53 s of CPU on one core, measured with one other simulation running. XSPICE cuts ngspice's truncation tolerance from 7 to 1 for the whole circuit once d_cosim is in it, and the conversion decks set `xtrtol=7` to restore the default, which cut the same conversion from 121 s on the same machine. A trim sample takes 3.6 s of CPU at tt and 5.0 s at ss_m20C_1v70, where it includes the search at 27 C. A run of the model bench takes 22 to 60 s of CPU, most of it in its block simulations, and the controller's flow 3 min 29 s.
 
-The whole of `.ci/run` on a clean clone with an empty HOME, at commit «COMMIT», took «CPU» of CPU (user time) and «WALL» of wall time on 8 cores, against the 150 CPU-minutes that let CI land within 120 minutes on a 2-core machine up to 1.5 times slower. It ended with SIGNOFF PASS on both `signoff/comparator.toml` and `signoff/eurza.toml`.
+The whole of `.ci/run` on a clean clone with an empty HOME, at commit 27744f8, took 53 min 32 s of CPU (user time) and 11 min 4 s of wall time on 8 cores, against the 150 CPU-minutes that let CI land within 120 minutes on a 2-core machine up to 1.5 times slower. It ended with SIGNOFF PASS on both `signoff/comparator.toml` and `signoff/eurza.toml`.
 
 ## Feedback levels through the coarse array
 
@@ -68,7 +103,7 @@ MODE and TRIM are latched at the start of each frame.
 
 In input short the pins still carry live sense voltages, so the input switches are in series between the pins and the selectors and open in this mode (design review DR16). A shorted input sits at FINE = 512 with k = 16. To trim the comparator, the tester converts in MODE 01 at each TRIM code, weights the 128 BIT values with the ROM's weights exactly as the controller does, and picks the TRIM whose result is nearest FINE = 512 (DR10). A plain count of ones would not do, because the feedback toggles between levels 15 and 18.
 
-A tester trims once, at room temperature, while the trim step moves from 1.08 to 1.35 mV over the corners (DR36). The `trim` bench therefore also finds, in each sample, the code that a short search at 27 C and 1.8 V picks, and reads that code's offset at the corner's own temperature and supply in the same ngspice session (`offset_held_mv`, row `trim_held`). «TRIMHELD»
+A tester trims once, at room temperature, while the trim step moves from 1.08 to 1.35 mV over the corners (DR36). The `trim` bench therefore also finds, in each sample, the code that a short search at 27 C and 1.8 V picks, and reads that code's offset at the corner's own temperature and supply in the same ngspice session (`offset_held_mv`, row `trim_held`). At ff_100C_1v90, the corner furthest from 27 C in step, the worst sample keeps 0.72 mV with the tester's code against 0.69 mV with its own best code, and in 8 of the 150 samples the tester's code differs from the corner's best by one code. The trim search bisects only codes 0, 8 and 15, the best code and the tester's code with their neighbours, so the plot in the datasheet shows those codes alone.
 
 `make short` converts in MODE 01 on transistors at tt (extracted comparator, schematic front end): at TRIM 0, 8 and 15 with 0 V on the pins, and at TRIM 8 with +0.87 V and -0.87 V on the pins through 10 kΩ.
 
@@ -100,7 +135,24 @@ It writes them to `params.txt` in the run folder and then runs the model:
 - an unsampled run gives `noise_uv`, the rms of 2,000 seeded conversions at each of 16 inputs across one coarse step, each about its own input's mean, with its 95 % upper bound and each input's rms (DR29, DR40). Each source's part is the total less the run without it, on paired draws (DR41), and the shared part is what no single source holds, the code's own quantization error spread by the noise. It is an estimate from `.noise`, because ngspice has no periodic noise analysis;
 - a run with an input converts it on transistors too, with the same netlist and corner, and prints `agreement_pct_fs`.
 
-«MODELFIGURES»
+In `make test` (commit 27744f8) the model bench printed these figures, on parameters extracted from the schematic front end and the extracted comparator at each corner.
+
+| figure | tt_27C_1v80 | ss_100C_1v70 | ss_m20C_1v70 | ff_100C_1v90 | ff_m20C_1v90 |
+|---|---|---|---|---|---|
+| INL, samples 1 and 2 (LSB) | 0.861, 0.810 | 0.857, 0.835 | 0.842, 0.814 | 0.866, 0.828 | 0.848, 0.808 |
+| fine part (LSB) | 0.821, 0.789 | 0.816, 0.800 | 0.833, 0.784 | 0.824, 0.806 | 0.841, 0.790 |
+| mismatch part (LSB) | 0.108, 0.059 | 0.099, 0.068 | 0.113, 0.061 | 0.097, 0.070 | 0.098, 0.069 |
+| noise, samples 1 and 2 (µV rms) | 125.8, 125.5 | 130.5, 129.5 | 116.0, 116.1 | 141.0, 139.4 | 123.8, 124.2 |
+
+At ss_100C_1v70 the noise row reads 130.9 µV (95 % upper bound 131.8 µV, the 16 inputs from 119.4 to 139.4 µV). Its parts are 46.8 µV from the two resets, 11.4 µV from JN's opening, 53.0 µV from the Cr2 openings, 59.9 µV from the Cr3 openings, 68.3 µV from the comparator and 61.3 µV shared. The comparator is 65.2 µV at node 3 from 1 Hz (62.2 µV from 10 kHz), of which 15.9 µV holds for the frame and 56.2 µV is drawn at each decision. The poly resistors of the comparator make 4.7 % of its output noise power there. `doc/loop_sizing.md` gives the parts at every corner.
+
+| input (V) | transistor CODE | model CODE | ideal |
+|---|---|---|---|
+| -0.87 | 272 | 273 | 273.1 |
+| -0.3141 | 5331 | 5332 | 5333.0 |
+| 0.05 | 8645 | 8645 | 8647.1 |
+| 0.4503 | 12291 | 12291 | 12290.9 |
+| 0.87 | 16112 | 16111 | 16110.9 |
 
 `make sensitive` finds the two inputs whose model codes move most when Cr2 through P1 changes by 2 %, summed over the five corners, converts them on transistors at every corner with the model bench, and compares each with the model of the same netlist and corner (DR34). It runs outside CI. The inputs were -0.8378 V and -0.6652 V. On the resized loop the transistor codes lie within 2 codes of the model's at every corner, which meets the aim of 2 codes, and within 2 codes of ideal. The whole target took 19 min 25 s of CPU and 7 min 44 s of wall time.
 
@@ -131,7 +183,7 @@ The loop sizes, the handoff and the ROM were chosen on the model, and `doc/loop_
 
 The phase generator closes the selectors' enables 0.31 to 0.50 ns after the rising clock edge over the five corners (the `enable_off` row). `flow/constraint.sdc` therefore holds LO, HI, JOIN, SAMPLE, LOOP and SHORT for at least 1.0 ns after the edge with a minimum output delay, and the flow inserts hold buffers to meet it (DR15). The flow script checks that the d_cosim delay of the transistor benches (1 ns) is no longer than the routed controller's earliest selector output.
 
-«FLOWFIGURES»
+In `make test` (commit 27744f8) the routed controller had 20.10 ns of setup slack (ss_100C_1v60) and 0.094 ns of hold slack (ff_n40C_1v95), with no routing DRC violation, antenna violation or unrouted net. Its earliest selector control changes 1.447 ns after the clock edge at the fast corner. The controller draws 110 µW at tt_025C_1v80 by `report_power` with the flow's default switching activity, so the converter draws about 337 µW with the 227 µW of the analog side, under the 400 µW of the power row, which counts the analog side alone. The plan's 70 µW for the logic is exceeded (`signoff/pending`: `controller_power`).
 
 ## Datasheet
 
