@@ -82,18 +82,10 @@ def percentile(values, share):
 
 
 def ramp_inl(task):
-    binary, path, folder, label = task
-    inputs = run.ramp_inputs()
+    """Peak INL of one noiseless ramp, with the model's CODE checked against the ROM it was built with."""
+    binary, values, folder, label = task
     weights = rom.read(os.path.join(run.ROOT, "rtl/eurza_weights.sv"))
-    results = run.simulate(binary, path, inputs, folder, label=label)
-    keep = [index for index, result in enumerate(results) if not result.over]
-    if len(inputs) - len(keep) > len(inputs) // 100:
-        raise YieldError("%s: %d of %d codes saturated" % (label, len(inputs) - len(keep), len(inputs)))
-    codes = [weights.code(results[index].coarse, results[index].bits, results[index].last_sar == 1)
-             for index in keep]
-    if any(code != results[index].code for code, index in zip(codes, keep)):
-        raise YieldError("%s: CODE differs from the ROM arithmetic" % label)
-    return measure.peak(measure.inl_lsb12([inputs[index] for index in keep], codes))
+    return measure.peak(run.ramp_error(binary, values, weights, folder, label, check=True))
 
 
 def by_corner(paths):
@@ -143,9 +135,7 @@ def main(argv=None):
         # Pick the corner with the worst INL without mismatch
         nominal = {}
         for corner in CORNERS:
-            path = os.path.join(session.folder, corner + "_nominal.params")
-            params.write(path, run.noiseless(corners[corner]), ["Extracted at %s, no mismatch" % corner])
-            nominal[corner] = ramp_inl((session.binary, path, session.folder, corner + "_nominal"))
+            nominal[corner] = ramp_inl((session.binary, corners[corner], session.folder, corner + "_nominal"))
             run.say("inl-yield: %s without mismatch %.3f LSB" % (corner, nominal[corner]))
         worst = max((corner for corner in CORNERS if corner != "tt_27C_1v80"), key=lambda name: nominal[name])
 
@@ -154,10 +144,8 @@ def main(argv=None):
             tasks = []
             for index in range(args.draws):
                 seed = FIRST_SEED + index
-                path = os.path.join(session.folder, "%s_draw%d.params" % (corner, seed))
-                params.write(path, run.noiseless(drawn(corners[corner], sigma, seed)),
-                             ["Extracted at %s, C1 units drawn with seed %d" % (corner, seed)])
-                tasks.append((session.binary, path, session.folder, "%s_draw%d" % (corner, seed)))
+                tasks.append((session.binary, drawn(corners[corner], sigma, seed), session.folder,
+                              "%s_draw%d" % (corner, seed)))
             run.say("inl-yield: %d draws at %s on %d jobs" % (args.draws, corner, args.jobs))
             with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
                 figures = list(pool.map(ramp_inl, tasks))

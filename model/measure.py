@@ -131,6 +131,16 @@ def source_part(total, without):
     return math.copysign(math.sqrt(abs(difference)), difference)
 
 
+def held_variance(parts):
+    """Variance that the parts hold between them, each with its part's sign."""
+    return sum(math.copysign(part * part, part) for part in parts)
+
+
+def shared_part(total, parts):
+    """What no single source holds: the total less the variance of its parts."""
+    return source_part(total, math.sqrt(max(held_variance(parts), 0.0)))
+
+
 def variance_difference_error(first, second):
     """Standard error, in V^2, of one run's variance less another's on the same draws.
 

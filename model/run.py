@@ -223,6 +223,29 @@ def ramp_inputs(points=INL_POINTS, seed=RAMP_SEED):
     return [((index + draw.random()) * span - 0.5 - measure.MID_CODE) * measure.CODE_V for index in range(points)]
 
 
+def noiseless_codes(binary, values, weights, folder, label, inputs):
+    """Noiseless conversions of the inputs, and each one's CODE formed by the given ROM from its decisions."""
+    path = derived_params(noiseless(values), folder, label)
+    results = simulate(binary, path, inputs, folder, label=label)
+    return results, [weights.code(result.coarse, result.bits, result.last_sar == 1) for result in results]
+
+
+def ramp_error(binary, values, weights, folder, label, check=False):
+    """Error of a noiseless ramp over every code in 12-bit LSBs, saturated codes left out.
+
+    With check, the model's own CODE must equal the ROM arithmetic, which
+    holds when weights are the ROM that the model was built with.
+    """
+    inputs = ramp_inputs()
+    results, codes = noiseless_codes(binary, values, weights, folder, label, inputs)
+    if check:
+        check_codes(results, weights, label)
+    keep = [index for index, result in enumerate(results) if not result.over]
+    if len(inputs) - len(keep) > len(inputs) // 100:
+        raise RunError("%s: %d of %d ramp codes saturated" % (label, len(inputs) - len(keep), len(inputs)))
+    return measure.inl_lsb12([inputs[index] for index in keep], [codes[index] for index in keep])
+
+
 def check_codes(results, weights, label):
     """The controller's CODE must equal the ROM arithmetic on its own decisions."""
     wrong = [result for result in results
@@ -284,8 +307,12 @@ def command_inl(args):
         say("no --nominal params, so the fine and mismatch parts are not measured")
 
 
-def noise_runs(binary, values, folder, frames, parts):
-    """Codes by input with every source on, and with each source off in turn."""
+def noise_runs(binary, values, folder, frames, parts, weights=None):
+    """Codes by input with every source on, and with each source off in turn.
+
+    The codes are the model's own, or those that weights form from the
+    decisions, for a ROM other than the one the model was built with.
+    """
     inputs = [vin for vin in NOISE_INPUTS for _ in range(frames)]
     runs = [("all", values)]
     if parts:
@@ -298,7 +325,8 @@ def noise_runs(binary, values, folder, frames, parts):
             "every noise source" if label == "all" else "without " + label))
         by_input = {}
         for result in simulate(binary, path, inputs, folder, label="noise_" + label):
-            by_input.setdefault(result.vin, []).append(result.code)
+            code = result.code if weights is None else weights.code(result.coarse, result.bits, result.last_sar == 1)
+            by_input.setdefault(result.vin, []).append(code)
         if len(by_input) != len(NOISE_INPUTS):
             raise RunError("noise run %s returned %d inputs, not %d" % (label, len(by_input), len(NOISE_INPUTS)))
         codes[label] = by_input
@@ -361,12 +389,11 @@ def command_noise(args):
                measure.variance_difference_error(codes["all"], codes[source]) * 1e12))
 
     # What no single source holds: the code's own quantization, which any noise randomizes
-    shared = measure.source_part(total, math.sqrt(sum(math.copysign(part * part, part) for part in parts)))
-    print("noise_shared_uv = %.2f" % (shared * 1e6))
+    held = measure.held_variance(parts)
+    print("noise_shared_uv = %.2f" % (measure.shared_part(total, parts) * 1e6))
     print("noise_quantization_uv = %.2f" % (quantization * 1e6))
     say("the parts hold %.1f %% of the total's variance; with the noiseless quantization spread, %.1f %%"
-        % (100 * sum(math.copysign(part * part, part) for part in parts) / total ** 2,
-           100 * (sum(math.copysign(part * part, part) for part in parts) + quantization ** 2) / total ** 2))
+        % (100 * held / total ** 2, 100 * (held + quantization ** 2) / total ** 2))
 
 
 def command_trim(args):

@@ -39,13 +39,6 @@ def with_transfer(values, factor):
     return changed
 
 
-def ramp_codes(binary, values, weights, folder, label, inputs):
-    path = os.path.join(folder, label + ".params")
-    params.write(path, run.noiseless(values), ["Derived by model/sensitive.py: " + label])
-    results = run.simulate(binary, path, inputs, folder, label=label)
-    return [weights.code(result.coarse, result.bits, result.last_sar == 1) for result in results]
-
-
 def pick_inputs(inputs, moves, count=CHOSEN, apart=COARSE_STEP_V):
     """Inputs whose code moves most, each more than a coarse step from those chosen before."""
     if len(inputs) != len(moves):
@@ -73,9 +66,9 @@ def command_find(args):
             values = params.read(path)
             run.say("sensitive: %d inputs at %s, Cr2 through P1 x1 and x%.2f" % (len(inputs), corner,
                                                                                 1 + TRANSFER_CHANGE))
-            base = ramp_codes(session.binary, values, weights, session.folder, corner + "_base", inputs)
-            moved = ramp_codes(session.binary, with_transfer(values, 1 + TRANSFER_CHANGE), weights,
-                               session.folder, corner + "_moved", inputs)
+            _, base = run.noiseless_codes(session.binary, values, weights, session.folder, corner + "_base", inputs)
+            _, moved = run.noiseless_codes(session.binary, with_transfer(values, 1 + TRANSFER_CHANGE), weights,
+                                           session.folder, corner + "_moved", inputs)
             for index, (first, second) in enumerate(zip(base, moved)):
                 moves[index] += abs(second - first)
     finally:

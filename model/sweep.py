@@ -65,28 +65,13 @@ def total_over_sampling(values, side="p"):
     return total / sampling
 
 
-def ramp_error(binary, values, weights, folder, label):
-    """Noiseless ramp at every code, each code against the ideal quantizer and the best-fit line."""
-    path = os.path.join(folder, label + ".params")
-    params.write(path, run.noiseless(values), [label])
-    inputs = run.ramp_inputs()
-    results = run.simulate(binary, path, inputs, folder, label=label)
-    keep = [index for index, result in enumerate(results) if not result.over]
-    if len(inputs) - len(keep) > len(inputs) // 100:
-        raise run.RunError("%d of %d ramp codes saturated" % (len(inputs) - len(keep), len(inputs)))
-    codes = [weights.code(results[index].coarse, results[index].bits, results[index].last_sar == 1)
-             for index in keep]
-    return measure.inl_lsb12([inputs[index] for index in keep], codes)
-
-
-def noise_parts(binary, values, folder, label):
-    """Pooled noise and each source's part, total less the run without it, on paired draws."""
-    codes = run.noise_runs(binary, values, folder, NOISE_FRAMES, True)
+def noise_parts(binary, values, weights, folder):
+    """Pooled noise and each source's part, total less the run without it, on paired draws, with the candidate's ROM."""
+    codes = run.noise_runs(binary, values, folder, NOISE_FRAMES, True, weights)
     total, _ = measure.pooled_noise_v(codes["all"])
     parts = {source: measure.source_part(total, measure.pooled_noise_v(codes[source])[0])
              for source in run.NOISE_SOURCES}
-    held = sum(math.copysign(part * part, part) for part in parts.values())
-    parts["shared"] = measure.source_part(total, math.sqrt(max(held, 0.0)))
+    parts["shared"] = measure.shared_part(total, list(parts.values()))
     return total, parts
 
 
@@ -99,14 +84,14 @@ def evaluate(binary, sizes, weights, folder, tag):
     estimates += [(name, design_params.estimate(cr_scale=cr_scale, c3_scale=c3_scale, **sizes))
                   for name, cr_scale, c3_scale in BOX]
     for name, values in estimates:
-        curve = ramp_error(binary, values, weights, folder, tag + "_fine")
+        curve = run.ramp_error(binary, values, weights, folder, tag + "_fine")
         fine[name] = measure.peak(curve)
         spread[name] = math.sqrt(sum(value * value for value in curve) / len(curve))
-    mismatch = [measure.peak(ramp_error(binary, design_params.estimate(mismatch_seed=seed, **sizes), weights,
-                                        folder, tag + "_mismatch")) for seed in MISMATCH_SEEDS]
+    mismatch = [measure.peak(run.ramp_error(binary, design_params.estimate(mismatch_seed=seed, **sizes), weights,
+                                            folder, tag + "_mismatch")) for seed in MISMATCH_SEEDS]
     noise = {}
     for name, values in estimates[:len(CORNERS)]:
-        noise[name] = noise_parts(binary, values, folder, tag + "_noise") + (total_over_sampling(values),)
+        noise[name] = noise_parts(binary, values, weights, folder) + (total_over_sampling(values),)
     return fine, max(spread.values()), mismatch, noise
 
 

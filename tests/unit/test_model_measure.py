@@ -156,5 +156,17 @@ class Trim(unittest.TestCase):
         self.assertEqual(measure.best_trim(-3.6e-3, 1.25e-3), 5)
 
 
+
+class SharedPart(unittest.TestCase):
+    def test_known_parts(self):
+        print("shared part: 5 left of a total of 13 over parts of 3 and 11")
+        self.assertAlmostEqual(measure.shared_part(13.0, [3.0, 11.0]), math.sqrt(169 - 9 - 121))
+        self.assertAlmostEqual(measure.held_variance([3.0, -2.0]), 5.0)
+
+    def test_parts_over_the_total_give_a_negative_part(self):
+        self.assertAlmostEqual(measure.shared_part(5.0, [4.0, 4.0]), -math.sqrt(7.0))
+        self.assertAlmostEqual(measure.shared_part(5.0, [-4.0, -4.0]), 5.0)
+
+
 if __name__ == "__main__":
     unittest.main()
