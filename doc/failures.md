@@ -96,6 +96,8 @@ Each entry is a failure met while building Eurza, with its cause and the fix tha
 
 **Mismatch part larger than the whole INL.** The model first printed the mismatch part as the peak difference between the mismatched and the nominal ramp, which came out at 0.77 to 1.55 LSB, more than the INL itself. Mismatch moves each coarse level and so slides the fine quantization pattern along the ramp, and two shifted patterns differ by up to their own peak from code to code. The difference is now averaged over 64 ramp points (14 mV, a quarter of a coarse step) before its peak is taken, which keeps the level errors (0.12 to 0.18 LSB) and drops the code-to-code shift.
 
+**Sweep noise read with the built-in ROM.** When the sweep's noise runs were moved onto the model runner's shared noise function, they took each conversion's CODE from the model, whose ROM is the one compiled from `rtl/eurza_weights.sv`, not the ROM fitted for the candidate. Every candidate's noise was then judged with a ROM fitted for another loop, 1 to 5 µV off. The runner forms the codes from the candidate's weights when it is given them, and the sweep was rerun; candidate 6 stayed the best.
+
 **Switch transfer as a fixed gain.** A transient through the real P1 switch showed node 1 giving up 1.6 to 4.6 % more charge than Cr2's AC capacitance at most corners, and the model was given a gain for it, read from one plate step. One ROM then fitted the five corners with 3.4 codes of rms residual against 1.3, and the INL reached 2.9 LSB at ff, -20 C. The gain read from one step also carried the injection that mismatch leaves on one side, so two samples of one corner gave 0.983 and 1.039. Read from the difference of two step sizes, which removes that part, the gains came out at 0.997 to 1.064 with the corners' order reversed, so the effect is not a gain that one number per corner can carry. The model kept the AC capacitances until the cause was found, as the next entry describes (design review DR24, DR32).
 
 **Switch transfer explained.** While P1 is closed its channel holds charge that grows with the node voltage, about 3.4 fF a volt at tt, and when P1 opens about a third of it lands on Cr2. Node 1 therefore gives up 1.6 to 2.1 % more charge a volt than Cr2's AC capacitance. The earlier readings scattered in size and order because the sharing transient used trapezoidal integration, which rang on the plates after they moved: node 1 still swung by about 40 µV, more than 1 % of Cr2's share, when P1 closed. The sharing decks use Gear integration, three step sizes agree within 0.03 %, and the model takes Cr2 from node 1's loss between two opposite steps, which cancels the fixed injection that mismatch leaves on one side.
