@@ -16,7 +16,7 @@ Before any design work the plan went to reviewers who had no part in it and who 
      - The decision drove the bottom plates directly, so part of a plate step landed while C1 to C3 were still joined at the handoff (about 1 mV of code error for 5 % of the step) or while Cr2 still touched node 1 in a fine cycle (fine error up to 1 mV).
      - high
      - The chain opens while CLK is high in cycle 13. The segment selectors latch their level only on the phase generator's enables, which rise in the low phase after the comparator reports VALID (or from the timer of DR19 when it does not), once P1 and JN have fallen, so node 1 floats while the plates move. The strobe comes from the phase generator.
-     - ``convert`` prints ``handoff_n1_mv`` to ``handoff_n3_mv`` at the end of cycle 13 and ``handoff_float_margin_ns``, the time from node 1's last switch opening to EN. At +0.05 V and tt (``make test`` at commit 27744f8, extracted comparator, schematic front end) node 1 reads -101.3 mV after the plate step while node 3 keeps the SAR residue of 4.08 mV and node 2, outside the SAR since DR43, 0.82 mV, and EN rises 1.28 ns after P1 opens (1.01 to 1.87 ns over every conversion of ``make test``). The model comparison within 0.1 mV is not built yet.
+     - ``convert`` prints ``handoff_n1_mv`` to ``handoff_n3_mv`` at the end of cycle 13 and ``handoff_float_margin_ns``, the time from node 1's last switch opening to EN. At +0.05 V and tt (``make test`` at commit 012e0e5, extracted comparator, schematic front end) node 1 reads -101.3 mV after the plate step while node 3 keeps the SAR residue of 4.08 mV and node 2, outside the SAR since DR43, 0.82 mV, and EN rises 1.28 ns after P1 opens (1.01 to 1.87 ns over every conversion of ``make test``). The model comparison within 0.1 mV is not built yet.
    * - DR2
      - Noise at ss, 100 C: kT/C of the whole floating network, two Cr openings a cycle and node-3 noise referred by C_total/C_sample gave 190 µV with 34 units, over the 150 µV row.
      - high

@@ -13,7 +13,7 @@ Eurza is a 14-bit passive zoom ADC on SKY130 for on-chip test of an optical-link
 
 ## Results
 
-Every figure below comes from `make test`, which runs `signoff run` on `signoff/eurza.toml` and `signoff/comparator.toml` in a clean clone, at commit 27744f8. The comparator is simulated from its extracted layout (`parasitics = "c"`) in both configurations. The phase generator, input switches, segment selectors and capacitor network are still schematics with estimated wire loads, so signoff marks the conversion and front-end rows "met on the schematic". The model rows take their parameters from the same netlists at the same corner. The conversion rows are worst cases over the listed inputs and corners, the trim rows over 30 fixed-seed mismatch samples at each of the five corners, and the INL and `noise_corners` rows over two mismatch samples at each corner.
+Every figure below comes from `make test`, which runs `signoff run` on `signoff/eurza.toml` and `signoff/comparator.toml` in a clean clone, at commit 012e0e5. The comparator is simulated from its extracted layout (`parasitics = "c"`) in both configurations. The phase generator, input switches, segment selectors and capacitor network are still schematics with estimated wire loads, so signoff marks the conversion and front-end rows "met on the schematic". The model rows take their parameters from the same netlists at the same corner. The conversion rows are worst cases over the listed inputs and corners, the trim rows over 30 fixed-seed mismatch samples at each of the five corners, and the INL and `noise_corners` rows over two mismatch samples at each corner.
 
 | row | figure | limit | view | status | margin |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The block benches were also run outside CI at three crossed corners (fast transi
 
 `make test` measures the first frame after reset, which samples for 12 cycles. One conversion, `signoff sim signoff/eurza.toml convert --corner tt_27C_1v80 --at vin=0.05`, takes 53 s of CPU on one core, measured with one other simulation running. XSPICE cuts ngspice's truncation tolerance from 7 to 1 for the whole circuit once d_cosim is in it, and the conversion decks set `xtrtol=7` to restore the default, which cut the same conversion from 121 s on the same machine. A trim sample takes 3.6 s of CPU at tt and 5.0 s at ss_m20C_1v70, where it includes the search at 27 C. A run of the model bench takes 22 to 60 s of CPU, most of it in its block simulations, and the controller's flow 3 min 29 s.
 
-The whole of `.ci/run` on a clean clone with an empty HOME, at commit 27744f8, took 53 min 32 s of CPU (user time) and 11 min 4 s of wall time on 8 cores, against the 150 CPU-minutes that let CI land within 120 minutes on a 2-core machine up to 1.5 times slower. It ended with SIGNOFF PASS on both `signoff/comparator.toml` and `signoff/eurza.toml`.
+The whole of `.ci/run` on a clean clone with an empty HOME, at commit 012e0e5, took 54 min 4 s of CPU (user time) and 11 min 15 s of wall time on 8 cores, against the 150 CPU-minutes that let CI land within 120 minutes on a 2-core machine up to 1.5 times slower. It ended with SIGNOFF PASS on both `signoff/comparator.toml` and `signoff/eurza.toml`.
 
 ## Feedback levels through the coarse array
 
@@ -135,7 +135,7 @@ It writes them to `params.txt` in the run folder and then runs the model:
 - an unsampled run gives `noise_uv`, the rms of 2,000 seeded conversions at each of 16 inputs across one coarse step, each about its own input's mean, with its 95 % upper bound and each input's rms (DR29, DR40). Each source's part is the total less the run without it, on paired draws (DR41), and the shared part is what no single source holds, the code's own quantization error spread by the noise. It is an estimate from `.noise`, because ngspice has no periodic noise analysis;
 - a run with an input converts it on transistors too, with the same netlist and corner, and prints `agreement_pct_fs`.
 
-In `make test` (commit 27744f8) the model bench printed these figures, on parameters extracted from the schematic front end and the extracted comparator at each corner.
+In `make test` (commit 012e0e5) the model bench printed these figures, on parameters extracted from the schematic front end and the extracted comparator at each corner.
 
 | figure | tt_27C_1v80 | ss_100C_1v70 | ss_m20C_1v70 | ff_100C_1v90 | ff_m20C_1v90 |
 |---|---|---|---|---|---|
@@ -183,7 +183,7 @@ The loop sizes, the handoff and the ROM were chosen on the model, and `doc/loop_
 
 The phase generator closes the selectors' enables 0.31 to 0.50 ns after the rising clock edge over the five corners (the `enable_off` row). `flow/constraint.sdc` therefore holds LO, HI, JOIN, SAMPLE, LOOP and SHORT for at least 1.0 ns after the edge with a minimum output delay, and the flow inserts hold buffers to meet it (DR15). The flow script checks that the d_cosim delay of the transistor benches (1 ns) is no longer than the routed controller's earliest selector output.
 
-In `make test` (commit 27744f8) the routed controller had 20.10 ns of setup slack (ss_100C_1v60) and 0.094 ns of hold slack (ff_n40C_1v95), with no routing DRC violation, antenna violation or unrouted net. Its earliest selector control changes 1.447 ns after the clock edge at the fast corner. The controller draws 110 µW at tt_025C_1v80 by `report_power` with the flow's default switching activity, so the converter draws about 337 µW with the 227 µW of the analog side, under the 400 µW of the power row, which counts the analog side alone. The plan's 70 µW for the logic is exceeded (`signoff/pending`: `controller_power`).
+In `make test` (commit 012e0e5) the routed controller had 20.10 ns of setup slack (ss_100C_1v60) and 0.094 ns of hold slack (ff_n40C_1v95), with no routing DRC violation, antenna violation or unrouted net. Its earliest selector control changes 1.447 ns after the clock edge at the fast corner. The controller draws 110 µW at tt_025C_1v80 by `report_power` with the flow's default switching activity, so the converter draws about 337 µW with the 227 µW of the analog side, under the 400 µW of the power row, which counts the analog side alone. The plan's 70 µW for the logic is exceeded (`signoff/pending`: `controller_power`).
 
 ## Datasheet
 
