@@ -265,6 +265,32 @@ def plot_trim(plt, curves, run, path):
            f"Offset at the codes each trim search bisects, 30 mismatch samples a corner\n{run}", path)
 
 
+def spoken_list(items):
+    """'a, b and c' from a list of words."""
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def covered_inputs(points):
+    """The inputs of the transistor conversions, corners with the same inputs named together."""
+    by_corner = {}
+    for point in points:
+        by_corner.setdefault(point["corner"], set()).add(point["vin"])
+    groups = []
+    for corner in CORNERS:
+        if corner not in by_corner:
+            continue
+        inputs = sorted(by_corner[corner])
+        for group in groups:
+            if group[0] == inputs:
+                group[1].append(corner)
+                break
+        else:
+            groups.append((inputs, [corner]))
+    return "; ".join(f"{spoken_list(f'{vin:g}' for vin in inputs)} V at {spoken_list(corners)}"
+                     for inputs, corners in groups)
+
+
 def spread(values):
     """Least, typical (tt) and greatest of a per-corner figure."""
     numbers = [value for value in values.values() if value is not None]
@@ -344,7 +370,7 @@ def main():
          "µW", "sum of the two rows above at tt"),
         ("input-referred noise", spread(per_corner("noise_corners")), "µV rms", "model, estimate from .noise, worst mismatch sample"),
         ("INL, 12-bit LSB", spread(per_corner("inl")), "LSB", "model, mismatched ratios"),
-        ("code error", spread(error), "% of full scale", "transistors"),
+        ("code error", spread(error), "% of full scale", "transistors, the sign-off inputs alone (below)"),
         ("decision time at 1 mV", spread(per_corner("decision_time")), "ns", "extracted comparator"),
         ("conversion time", (18.0, 18.0, 18.0), "µs", "144 cycles of 8 MHz"),
     ]
@@ -376,6 +402,9 @@ def main():
               "| parameter | min | typ | max | unit | from |", "|---|---|---|---|---|---|"]
     for name, (least, typical, greatest), unit, source in key_rows:
         lines.append(f"| {name} | {number(least)} | {number(typical)} | {number(greatest)} | {unit} | {source} |")
+    lines += ["", f"The code error covers only the transistor conversions of that run: {covered_inputs(points)}. "
+              "Other inputs can convert with larger errors; the README's section \"Real-number model\" records "
+              "transistor conversions of other inputs and corners from the model bench, outside this run."]
     lines += ["", f"Comparator layout: {comparator['verdict']} on signoff/comparator.toml "
               f"(DRC {comparator['checks']['drc']['status']}, LVS {comparator['checks']['lvs']['status']}).", ""]
     lines += ["## Ports", "", "| port | direction | description |", "|---|---|---|"]
