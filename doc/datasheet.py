@@ -276,19 +276,12 @@ def covered_inputs(points):
     by_corner = {}
     for point in points:
         by_corner.setdefault(point["corner"], set()).add(point["vin"])
-    groups = []
+    groups = {}
     for corner in CORNERS:
-        if corner not in by_corner:
-            continue
-        inputs = sorted(by_corner[corner])
-        for group in groups:
-            if group[0] == inputs:
-                group[1].append(corner)
-                break
-        else:
-            groups.append((inputs, [corner]))
+        if corner in by_corner:
+            groups.setdefault(tuple(sorted(by_corner[corner])), []).append(corner)
     return "; ".join(f"{spoken_list(f'{vin:g}' for vin in inputs)} V at {spoken_list(corners)}"
-                     for inputs, corners in groups)
+                     for inputs, corners in groups.items())
 
 
 def spread(values):
