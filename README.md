@@ -66,7 +66,7 @@ The block benches were also run outside CI at three crossed corners (fast transi
 
 `make test` measures the first frame after reset, which samples for 12 cycles. One conversion, `signoff sim signoff/eurza.toml convert --corner tt_27C_1v80 --at vin=0.05`, takes 53 s of CPU on one core, measured with one other simulation running. XSPICE cuts ngspice's truncation tolerance from 7 to 1 for the whole circuit once d_cosim is in it, and the conversion decks set `xtrtol=7` to restore the default, which cut the same conversion from 121 s on the same machine. A trim sample takes 3.6 s of CPU at tt and 5.0 s at ss_m20C_1v70, where it includes the search at 27 C. A run of the model bench takes 22 to 60 s of CPU, most of it in its block simulations, and the controller's flow 3 min 29 s.
 
-The whole of `.ci/run` on a clean clone with an empty HOME, at commit cc95df5, took 89 min 3 s of CPU (user time) and 16 min 44 s of wall time on 8 cores, against the 150 CPU-minutes that let CI land within 120 minutes on a 2-core machine up to 1.5 times slower. It ended with SIGNOFF PASS on both `signoff/comparator.toml` and `signoff/eurza.toml`, with the same figures as the run at commit 012e0e5 that this README cites. That run took 54 min 4 s of CPU and 11 min 15 s of wall time; no bench, circuit or input changed between the two, so the difference lies in the machine.
+The whole of `.ci/run` on a clean clone with an empty HOME, at commit 5bae120, took 83 min 3 s of CPU (user time) and 16 min 11 s of wall time on 8 cores, against the 150 CPU-minutes that let CI land within 120 minutes on a 2-core machine up to 1.5 times slower. It ended with SIGNOFF PASS on both `signoff/comparator.toml` and `signoff/eurza.toml`, with the same figures as the run at commit 012e0e5 that this README cites. That run took 54 min 4 s of CPU and 11 min 15 s of wall time; no bench, circuit or input changed between the two, so the difference lies in the machine.
 
 ## Feedback levels through the coarse array
 
